@@ -1,0 +1,160 @@
+"""Primitive base class: validated fields, SPICE, GDS and LEF views."""
+
+import math
+import re
+from dataclasses import dataclass, fields
+
+from ancil import tech
+
+NAME_RE = re.compile(r"^[a-z][a-z0-9_]*$")
+PCELL_LIB = "SG13_dev"
+
+
+class FieldError(ValueError):
+    """A primitive field with an illegal value; the message starts with Class.field."""
+
+    def __init__(self, owner, field, message):
+        self.owner = owner
+        self.field = field
+        super().__init__(f"{owner}.{field}: {message}")
+
+
+@dataclass(frozen=True, kw_only=True)
+class Primitive:
+    name: str
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        self.check()
+
+    # VALIDATION
+    def check(self):
+        if not isinstance(self.name, str) or not NAME_RE.match(self.name):
+            self.fail("name", f"must be a lower-case cell name, got {self.name!r}")
+        if self.kit != tech.KIT:
+            self.fail("kit", f"unknown kit {self.kit!r}; ANCIL knows {tech.KIT}")
+
+    def fail(self, field, message):
+        raise FieldError(type(self).__name__, field, message)
+
+    def positive(self, *names):
+        for name in names:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                self.fail(name, f"must be a number, got {value!r}")
+            if value <= 0:
+                self.fail(name, f"must be positive, got {value}")
+
+    def on_grid(self, *names):
+        for name in names:
+            value = getattr(self, name)
+            if abs(tech.snap(value) - value) > 1e-9:
+                self.fail(name, f"{value} um is off the {tech.GRID} um grid")
+
+    def at_least(self, name, minimum, rule):
+        value = getattr(self, name)
+        if value < minimum - 1e-9:
+            self.fail(name, f"{value} um is below {minimum} um ({rule})")
+
+    def count(self, *names, minimum=1):
+        for name in names:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int):
+                self.fail(name, f"must be an integer count, got {value!r}")
+            if value < minimum:
+                self.fail(name, f"must be at least {minimum}, got {value}")
+
+    # VIEWS
+    @property
+    def ports(self):
+        raise NotImplementedError
+
+    def spice(self):
+        """Subcircuit text, with the subcircuits it instantiates ahead of it."""
+        raise NotImplementedError
+
+    def draw(self, layout):
+        """Draw into layout and return the new top cell, ports labelled on metal."""
+        raise NotImplementedError
+
+    def lef(self, cell):
+        from ancil.lef import write_lef
+        return write_lef(cell, self.ports)
+
+    def describe(self):
+        return {f.name: getattr(self, f.name) for f in fields(self)}
+
+
+# DRAWING HELPERS
+def um(value):
+    return tech.dbu(value)
+
+
+def box(cell, name, x1, y1, x2, y2, purpose="drawing"):
+    """Rectangle in um on a named layer."""
+    layout = cell.layout()
+    index = layout.layer(*tech.layer(name, purpose))
+    import klayout.db as kdb
+    shape = kdb.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+    cell.shapes(index).insert(shape)
+    return shape
+
+
+def label(cell, metal, text, x, y):
+    """Port label on a metal's text layer, at (x, y) in um."""
+    import klayout.db as kdb
+    layout = cell.layout()
+    index = layout.layer(*tech.label_layer(metal))
+    cell.shapes(index).insert(kdb.Text(text, kdb.Trans(kdb.Point(um(x), um(y)))))
+
+
+def pcell(layout, device, **params):
+    """A variant of one of the kit's SG13_dev PCells; needs klayout -zz with KLAYOUT_PATH set."""
+    import klayout.db as kdb
+    library = kdb.Library.library_by_name(PCELL_LIB, "sg13g2")
+    if library is None:
+        raise RuntimeError(
+            f"PCell library {PCELL_LIB} is not loaded: run under 'klayout -zz' with "
+            "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+    if library.layout().pcell_declaration(device) is None:
+        raise RuntimeError(f"{PCELL_LIB} has no PCell {device}")
+    values = {key: (f"{value}u" if isinstance(value, float) else str(value)) for key, value in params.items()}
+    cell = layout.create_cell(device, PCELL_LIB, values)
+    if cell is None:
+        raise RuntimeError(f"{PCELL_LIB}.{device} refused {values}")
+    return cell
+
+
+def place(parent, child, x=0.0, y=0.0, rotation=0, mirror=False):
+    """Instance of child in parent at (x, y) um, rotation in multiples of 90 degrees."""
+    import klayout.db as kdb
+    trans = kdb.Trans(rotation // 90, mirror, um(x), um(y))
+    return parent.insert(kdb.CellInstArray(child.cell_index(), trans))
+
+
+def bbox_um(cell):
+    b = cell.bbox()
+    layout = cell.layout()
+    return (b.left * layout.dbu, b.bottom * layout.dbu, b.right * layout.dbu, b.top * layout.dbu)
+
+
+def lift_labels(parent, instance):
+    """Move the port labels of an instance's cell up into parent, transformed."""
+    layout = parent.layout()
+    child = layout.cell(instance.cell_index)
+    for metal in tech.METALS:
+        index = layout.find_layer(*tech.label_layer(metal))
+        if index is None:
+            continue
+        shapes = child.shapes(index)
+        texts = [s.text for s in shapes.each() if s.is_text()]
+        for text in texts:
+            parent.shapes(index).insert(text.transformed(instance.trans))
+        shapes.clear()
+
+
+def subckt(name, ports, body):
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += body
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,155 @@
+"""SubstrateRing: closed p+ tap ring on Activ and Metal1, tied to VSS."""
+
+from dataclasses import dataclass
+
+from ancil import tech
+from ancil.core import Primitive, box, bbox_um, label, lift_labels, place, subckt
+
+
+@dataclass(frozen=True, kw_only=True)
+class SubstrateRing(Primitive):
+    inner_w: float          # clear opening inside the Activ ring, um
+    inner_h: float
+    width: float = 0.5      # Activ and Metal1 ring width, um
+    net: str = "VSS"
+
+    def check(self):
+        super().check()
+        self.positive("inner_w", "inner_h", "width")
+        self.on_grid("inner_w", "inner_h", "width")
+        self.at_least("width", tech.RING_MIN_WIDTH, "Cnt.a + 2 Cnt.c")
+        if not self.net.isidentifier():
+            self.fail("net", f"must be a net name, got {self.net!r}")
+
+    @property
+    def ports(self):
+        return (self.net,)
+
+    @property
+    def margin(self):
+        """pSD beyond the Activ ring on each side."""
+        return tech.RULES["pSD.c1"]
+
+    @property
+    def outer(self):
+        edge = self.margin + self.width
+        return (self.inner_w + 2 * edge, self.inner_h + 2 * edge)
+
+    def spice(self):
+        return subckt(self.name, self.ports, [])
+
+    def draw(self, layout):
+        cell = layout.create_cell(self.name)
+        self.draw_into(cell, 0.0, 0.0)
+        label(cell, "Metal1", self.net, self.margin + self.width / 2, self.outer[1] / 2)
+        return cell
+
+    def draw_into(self, cell, x0, y0):
+        """Ring with its outer pSD corner at (x0, y0)."""
+        m, w = self.margin, self.width
+        ow, oh = self.outer
+        ax1, ay1, ax2, ay2 = x0 + m, y0 + m, x0 + ow - m, y0 + oh - m
+        sides = [
+            (ax1, ay1, ax2, ay1 + w),        # bottom
+            (ax1, ay2 - w, ax2, ay2),        # top
+            (ax1, ay1 + w, ax1 + w, ay2 - w),  # left
+            (ax2 - w, ay1 + w, ax2, ay2 - w),  # right
+        ]
+        for x1, y1, x2, y2 in sides:
+            box(cell, "Activ", x1, y1, x2, y2)
+            box(cell, "Metal1", x1, y1, x2, y2)
+        for x1, y1, x2, y2 in [
+            (x0, y0, x0 + ow, y0 + 2 * m + w),
+            (x0, y0 + oh - 2 * m - w, x0 + ow, y0 + oh),
+            (x0, y0, x0 + 2 * m + w, y0 + oh),
+            (x0 + ow - 2 * m - w, y0, x0 + ow, y0 + oh),
+        ]:
+            box(cell, "pSD", x1, y1, x2, y2)
+        self._contacts(cell, ax1, ay1, ax2, ay2)
+
+    def _contacts(self, cell, ax1, ay1, ax2, ay2):
+        size, space = tech.RULES["Cnt.a"], tech.RULES["Cnt.b"] + 0.02
+        pitch = size + space
+        offset = (self.width - size) / 2
+
+        def row(start, stop):
+            n = int((stop - start - size) // pitch) + 1
+            used = (n - 1) * pitch + size
+            first = tech.snap(start + (stop - start - used) / 2)
+            return [tech.snap(first + i * pitch) for i in range(n)]
+
+        for x in row(ax1 + offset, ax2 - offset):
+            for y in (ay1 + offset, ay2 - offset - size):
+                box(cell, "Cont", x, tech.snap(y), x + size, tech.snap(y) + size)
+        for y in row(ay1 + self.width + space, ay2 - self.width - space):
+            for x in (ax1 + offset, ax2 - offset - size):
+                box(cell, "Cont", tech.snap(x), y, tech.snap(x) + size, y + size)
+
+
+@dataclass(frozen=True, kw_only=True)
+class Ringed(Primitive):
+    """A primitive inside its own SubstrateRing."""
+
+    content: Primitive
+    clearance: float = 1.0   # content bbox to the inner edge of the ring's pSD, um
+    ring_width: float = 0.5
+
+    def check(self):
+        super().check()
+        if not isinstance(self.content, Primitive):
+            self.fail("content", f"must be a Primitive, got {type(self.content).__name__}")
+        self.positive("clearance", "ring_width")
+        self.on_grid("clearance", "ring_width")
+
+    @property
+    def ports(self):
+        return tuple(self.content.ports) + (() if "VSS" in self.content.ports else ("VSS",))
+
+    def spice(self):
+        body = [f"X{self.content.name} {' '.join(self.content.ports)} {self.content.name}"]
+        return self.content.spice() + "\n" + subckt(self.name, self.ports, body)
+
+    def ring_for(self, inner_w, inner_h):
+        return SubstrateRing(name=f"{self.name}_ring", inner_w=inner_w, inner_h=inner_h, width=self.ring_width)
+
+    def draw(self, layout):
+        top = layout.create_cell(self.name)
+        inner = self.content.draw(layout)
+        x1, y1, x2, y2 = bbox_um(inner)
+        ring = self.ring_for(tech.snap(x2 - x1 + 2 * self.clearance), tech.snap(y2 - y1 + 2 * self.clearance))
+        edge = ring.margin + ring.width
+        instance = place(top, inner, tech.snap(edge + self.clearance - x1), tech.snap(edge + self.clearance - y1))
+        lift_labels(top, instance)
+
+        ring_cell = layout.create_cell(ring.name)
+        ring.draw_into(ring_cell, 0.0, 0.0)
+        place(top, ring_cell)
+        if "VSS" in self.content.ports:
+            self._strap_vss(top, ring)
+        if "VSS" not in self.content.ports:
+            label(top, "Metal1", "VSS", ring.margin + ring.width / 2, ring.outer[1] / 2)
+        return top
+
+    def _strap_vss(self, top, ring):
+        """Run the content's Metal1 VSS rails sideways into the ring."""
+        import klayout.db as kdb
+        from ancil.lef import pin_geometry
+
+        layout = top.layout()
+        rails = pin_geometry(top, ("VSS",))["VSS"].get("Metal1")
+        if rails is None:
+            self.fail("content", "VSS must be labelled on Metal1 so that it can be strapped to the ring")
+        edge = tech.dbu(ring.margin + ring.width)
+        right = tech.dbu(ring.outer[0]) - edge
+        index = layout.layer(*tech.layer("Metal1"))
+        strapped = False
+        for polygon in rails.each():
+            b = polygon.bbox()
+            if b.left <= tech.dbu(edge * layout.dbu + self.clearance) + 1:
+                top.shapes(index).insert(kdb.Box(edge - 1, b.bottom, b.left + 1, b.top))
+                strapped = True
+            if b.right >= right - tech.dbu(self.clearance) - 1:
+                top.shapes(index).insert(kdb.Box(b.right - 1, b.bottom, right + 1, b.top))
+                strapped = True
+        if not strapped:
+            self.fail("content", "no Metal1 VSS rail reaches the left or right edge of the content")
