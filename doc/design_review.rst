@@ -1,0 +1,89 @@
+Design review of the first plan
+===============================
+
+The plan of the modulator and the monitor was reviewed before any circuit was drawn. Each finding below has its fix in the plan and a test or run that will cover it. Most parts are not built yet. Where that is so, the last column says so plainly and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A plain FFT of the bits cannot show 40 dB of rejection at 7fN/4, because the NTF peaks there and quantization noise fills the bin.
+     - critical
+     - irr_db is taken on y - NTF(y - v/Vq), with the raw FFT printed beside it.
+     - Not built yet: model test (F = 1.4 reads 45.9 dB, 17/12 reads 61 dB) and the interferer bench on the extracted modulator2.
+   * - 2
+     - trnoise draws a new sequence on every run even with a fixed seed.
+     - major
+     - Seeded trrandom sources held one clock period in gating benches; trnoise only in ``make characterise``.
+     - Not built yet: bench test that two runs with one seed print equal figures.
+   * - 3
+     - Sampling skew between input branches fills the notch (0.2 ns on b2 leaves 23 dB).
+     - critical
+     - One early-phase net per path, \|D1 - 2D2 + D3\| below 20 ps after extraction, equal R C per branch.
+     - Not built yet: model sweep of delay, interferer bench at every corner.
+   * - 4
+     - The OTA requirements did not close with the planned capacitors and current.
+     - critical
+     - Sizing code derives feedback factor, load, gm, slew and swing from the branch list at every corner.
+     - Not built yet: OTA benches at every corner, sndr bench.
+   * - 5
+     - The kT/C estimate was 15 to 20 dB optimistic.
+     - critical
+     - Written noise budget of at most -63 dBFS in band, input branch near 200 fF, CI1 near 230 fF.
+     - Not built yet: static .noise case against the kT/C hand calculation, sndr bench.
+   * - 6
+     - Four noise bins read 2.8 dB high on average.
+     - major
+     - Noise over the whole band with tone bins filled, second floor estimate over IF +/- 1 MHz, the larger used.
+     - Not built yet: spectrum routine tests on known noise.
+   * - 7
+     - irr_db differs from the rejection left in the bits.
+     - major
+     - irr_db is named the linear STF rejection and cross-checked with the model on extracted ratios.
+     - Not built yet: model cross-check test, ``make characterise`` record at tt.
+   * - 8
+     - A separate mismatch bench fed no row.
+     - major
+     - The interferer bench itself runs 128 samples and carries the mismatch row.
+     - Not built yet: CI run time of the modulator2 sign-off.
+   * - 9
+     - One CI sign-off did not fit the time budget.
+     - critical
+     - 5 CPU minutes per 1024-sample run at about 230 devices, tolerances fixed against reltol=1e-4.
+     - Not built yet: timing of the first transistor-level run.
+   * - 10
+     - Wake-up was neither sequenced nor measured.
+     - major
+     - Reset and DAC released on a CLK edge after the bias is ready; t_valid_ns from the loop residual.
+     - Not built yet: sndr bench and a test with a late start.
+   * - 11
+     - The slowest switch corner (ss, -40 C, 1.08 V) was not signed off.
+     - major
+     - slow_cold and fast_hot are locked corners; switches are sized at slow_cold.
+     - Every row of signoff/primitives.toml runs at the five corners now (cap_ratio). Switch sizing is not built yet.
+   * - 12
+     - The interferer's third-order product lands on the IF bin.
+     - major
+     - Wanted tone at 3N/8 + 3 in the interferer bench, im3_at_if_dbc printed, input switches sized for 60 dB.
+     - Not built yet: interferer bench.
+   * - 13
+     - An I/Q swap in the input paths does not fail SNDR.
+     - major
+     - The swap fault is planted in the a1 = -j DAC branch.
+     - Not built yet: the two [[fault]] entries on lvs and spec:sndr stand in signoff/pending.
+   * - 14
+     - Deleting a ring could delete its declaration.
+     - major
+     - Required rings come from a ring list that the layout code does not write.
+     - Covered now: tests/test_ring_check.py (ring and any mark removed together, ring list untouched) and the [[fault]] guard_ring_deleted in signoff/primitives.toml.
+   * - 15
+     - The input full scale did not follow the DAC reference.
+     - minor
+     - Full scale is VDD/2 at every corner, the locked full_scale parameter.
+     - Not built yet: every modulator2 bench.
