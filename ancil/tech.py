@@ -16,8 +16,13 @@ RULES = {
     # 5.5 Activ
     "Act.a": 0.15,   # min Activ width
     "Act.b": 0.21,   # min Activ space
+    # 5.8 GatPoly
+    "Gat.a": 0.13,   # min GatPoly width
+    "Gat.c": 0.18,   # min GatPoly extension over Activ (end cap)
     # 5.10 pSD
     "pSD.a": 0.31,   # min pSD width
+    "pSD.c": 0.18,   # min pSD enclosure of P+Activ in NWell
+    "pSD.i": 0.30,   # min pSD enclosure of PFET gate
     "pSD.c1": 0.03,  # min pSD enclosure of P+Activ in PWell
     "pSD.d": 0.18,   # min pSD space to unrelated N+Activ in PWell
     # 5.1 NWell
@@ -29,6 +34,8 @@ RULES = {
     "Cnt.a": 0.16,   # Cont width
     "Cnt.b": 0.18,   # min Cont space
     "Cnt.c": 0.07,   # min Activ enclosure of Cont
+    "Cnt.d": 0.07,   # min GatPoly enclosure of Cont
+    "Cnt.f": 0.11,   # min Cont on Activ space to GatPoly
     # 5.16 Metal1
     "M1.a": 0.16,    # min Metal1 width
     "M1.b": 0.18,    # min Metal1 space
@@ -38,7 +45,8 @@ RULES = {
     "Mn.a": 0.20,    # min Metal(n) width
     "Mn.b": 0.21,    # min Metal(n) space
     "Mn.e": 0.24,    # Metal(n) space, one line over 0.39 um wide
-    # 5.19 Via(n)
+    # 5.19 Via1 and Via(n)
+    "V1.a": 0.19,    # Via1 width
     "Vn.a": 0.19,    # Via(n) width
     "Vn.b": 0.22,    # min Via(n) space
     "Vn.c1": 0.05,   # min Metal(n) endcap enclosure of Via(n)

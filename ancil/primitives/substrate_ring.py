@@ -139,17 +139,21 @@ class Ringed(Primitive):
         rails = pin_geometry(top, ("VSS",))["VSS"].get("Metal1")
         if rails is None:
             self.fail("content", "VSS must be labelled on Metal1 so that it can be strapped to the ring")
-        edge = tech.dbu(ring.margin + ring.width)
-        right = tech.dbu(ring.outer[0]) - edge
+        content = kdb.Box()
+        for instance in top.each_inst():
+            if instance.cell.name == self.content.name:
+                content = instance.bbox()
+        step = tech.dbu(tech.GRID)
+        inner_left = tech.dbu(ring.margin + ring.width)
+        inner_right = tech.dbu(ring.outer[0]) - inner_left
         index = layout.layer(*tech.layer("Metal1"))
         strapped = False
-        for polygon in rails.each():
-            b = polygon.bbox()
-            if b.left <= tech.dbu(edge * layout.dbu + self.clearance) + 1:
-                top.shapes(index).insert(kdb.Box(edge - 1, b.bottom, b.left + 1, b.top))
-                strapped = True
-            if b.right >= right - tech.dbu(self.clearance) - 1:
-                top.shapes(index).insert(kdb.Box(b.right - 1, b.bottom, right + 1, b.top))
+        for x_edge, x_ring in ((content.left, inner_left), (content.right, inner_right)):
+            strip = kdb.Region(kdb.Box(x_edge - step, content.bottom, x_edge + step, content.top))
+            for piece in (rails & strip).merged().each():
+                b = piece.bbox()
+                x1, x2 = sorted((x_ring, x_edge))
+                top.shapes(index).insert(kdb.Box(x1 - step, b.bottom, x2 + step, b.top))
                 strapped = True
         if not strapped:
             self.fail("content", "no Metal1 VSS rail reaches the left or right edge of the content")
