@@ -7,7 +7,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := primitives
 
-.PHONY: all views gds check-rings check-extract unit signoff test characterise clean
+.PHONY: all views gds commit-views check-rings unit signoff test clean
 
 all: views
 
@@ -20,21 +20,25 @@ views:
 
 gds: views
 
+# committed copies of the small views, compared by signoff's rebuilt check
+commit-views: views
+	mkdir -p views/lef views/spice
+	cp build/lef/*.lef views/lef/
+	cp build/spice/*.spice views/spice/
+
 # OWN CHECKS ON THE BUILT VIEWS
 check-rings: views
 	$(PYTHON) scripts/ring_check.py signoff/rings.toml
 
-check-extract: views
-	$(PYTHON) scripts/cap_extract.py --config signoff/primitives.toml --cell cap_array
-
 # TESTS
-unit:
+# the extraction test reads the built views
+unit: views
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
-test: views unit check-rings check-extract signoff
+test: views unit check-rings signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

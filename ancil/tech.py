@@ -45,8 +45,10 @@ RULES = {
     "Mn.a": 0.20,    # min Metal(n) width
     "Mn.b": 0.21,    # min Metal(n) space
     "Mn.e": 0.24,    # Metal(n) space, one line over 0.39 um wide
-    # 5.19 Via1 and Via(n)
+    "Mn.f": 0.60,    # Metal(n) space, one line over 10 um wide and parallel run over 10 um
+    # 5.19 Via1
     "V1.a": 0.19,    # Via1 width
+    # 5.20 Via(n), n = 2..4
     "Vn.a": 0.19,    # Via(n) width
     "Vn.b": 0.22,    # min Via(n) space
     "Vn.c1": 0.05,   # min Metal(n) endcap enclosure of Via(n)

@@ -1,3 +1,5 @@
+from ancil.primitives.cap_array import CapArray
 from ancil.primitives.substrate_ring import Ringed, SubstrateRing
+from ancil.primitives.switch_pair import SwitchPair
 
-__all__ = ["Ringed", "SubstrateRing"]
+__all__ = ["CapArray", "Ringed", "SubstrateRing", "SwitchPair"]

@@ -33,3 +33,4 @@ Both run from the repository root with `PDK_ROOT` pointing at the process kits (
 | signoff/ | sign-off configurations, limits, ring list, pending list |
 | tests/ | pytest suites, cases, fixtures and fault patches |
 | doc/ | design notes and the design-review table |
+| views/ | committed copies of the generated LEF and SPICE views (`make commit-views`), compared with every build |
