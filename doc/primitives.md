@@ -1,0 +1,78 @@
+# ANCIL primitives
+
+Each primitive is a frozen dataclass whose fields are in the kit's units (um, fingers, unit counts). It writes its own SPICE subcircuit (`spice()`), draws its own GDS (`draw(layout)`) and gives its LEF abstract (`lef(cell)`), with the ports in one fixed order (`ports`). Because the schematic and the layout come from the same fields, a unit count or a device size is stated once. LVS then confirms that the drawn devices are the ones the fields describe.
+
+A field with an illegal value is refused when the instance is made, with a message that names the class and the field, for example `CapArray.capacitors: CR count must be positive, got 0` or `SubstrateRing.kit: unknown kit 'nokit'; ANCIL knows ihp-sg13g2`.
+
+Layer numbers are read from the kit's KLayout layer file. Every rule value that the geometry is built against is in `ancil/tech.py` under its rule name from the SG13G2 layout rules. The kit's DRC deck, run by signoff, is the only judge of the rules.
+
+## CapArray
+
+Several cap_cmim capacitors in integer unit counts share one grid. Units are placed in mirrored pairs about the centre of the grid, so the centroid of every capacitor falls exactly on the centre. An odd count takes the centre cell of an odd-by-odd grid, which is why at most one odd count is accepted. A placement search spreads each capacitor over the grid, and in the example no two units of one capacitor are neighbours. Unused active cells become dummies, and a closed ring of dummy units surrounds the active grid. Both plates of every dummy are tied to VSS.
+
+Every unit is routed in the same way. The top plate leaves through a TopMetal1 stub and a TopVia1 landing to Metal3 trunks in the column channel. The bottom plate leaves through a Metal5 tab to Metal3 trunks on the other side of the channel. Metal3 VSS lines separate the two groups of trunks, and a Metal4 VSS sheet covers them. The trunks end on Metal2 buses above the array (top plates) and below it (bottom plates), where the ports are labelled. No trunk runs under a plate.
+
+| Port | Function |
+|---|---|
+| NAME_T | top plate (TopMetal1 side) of capacitor NAME |
+| NAME_B | bottom plate (Metal5 side) of capacitor NAME |
+| VSS | dummy units, Metal1 rails at the left and right edges |
+
+The example holds the F branch (CF, 17 units) against its reference (CR, 12 units) and a third capacitor (C3, 6 units). The units are 6 um x 6 um, and the grid has 5 x 7 active cells inside a ring of dummies (63 units in all).
+
+## SwitchPair
+
+A matched pair of CMOS transmission gates, one for the I path and one for the Q path. The NMOS row holds a dummy, the I switch, the Q switch and another dummy. The PMOS row in its NWell above repeats this arrangement. The Q half is drawn as an exact mirror of the I half, so both paths see the same neighbours and the same wire lengths. The dummies sit on their own Activ islands with every terminal on their supply (NMOS on VSS, PMOS on VDD), and LVS drops them as shorted devices. Each finger must be at least 0.30 um wide so that a contact fits across it. The NWell tie is an n+ strip under the VDD rail.
+
+| Port | Function |
+|---|---|
+| A_I, B_I | the two sides of the I switch |
+| A_Q, B_Q | the two sides of the Q switch |
+| CK | gates of both NMOS switches |
+| CKB | gates of both PMOS switches |
+| VDD | NWell tie and PMOS dummies |
+| VSS | NMOS dummies, Metal1 rail at the bottom edge |
+
+The example uses the 2 um / 4 um transmission gate of the design review, with two fingers per device and one dummy at each end.
+
+## SubstrateRing
+
+A closed p+ tap ring (Activ inside pSD) covered by Metal1 with one row of contacts, tied to VSS. Its width must be at least Cnt.a + 2 Cnt.c = 0.30 um, and the examples use 0.5 um. `Ringed` places a primitive inside its own ring with 1 um of clearance and runs the content's Metal1 VSS rails into the ring.
+
+The guard-ring check (`scripts/ring_check.py`) reads the rings each cell needs from a ring list (`signoff/rings.toml` for the primitives), which no layout code writes. For each listed ring it requires a closed loop of p+ tap covered by a closed Metal1 loop with contacts, at least 0.30 um wide on both layers, enclosing all other content of the cell and tied to a label of its net. Buried rings around npn13G2 devices are not implemented yet, so the check fails any ring of that kind and any npn it finds.
+
+## Results
+
+All figures below come from `make test` at commit 18c8942 on 2026-12-20 (`signoff run signoff/primitives.toml`, SIGNOFF PASS), with the extracted netlists of that run.
+
+| Cell | Size (um) | Area (um2) | LVS | Wiring capacitance |
+|---|---|---|---|---|
+| cap_array | 86.1 x 75.18 | 6473 | 63 devices, 7 ports | 816.4 fF |
+| switch_pair | 8.84 x 9.67 | 85.5 | 8 devices, 8 ports | 6.85 fF |
+
+The charge ratio of CF to CR against 17/12 (bench `benches/cap_ratio.sp`, top plates held at 0 V, each bottom plate stepped by VDD in turn):
+
+| Corner | ratio_error_pct (%) | Limit (%) |
+|---|---|---|
+| tt | -0.0012 | +-0.1 |
+| slow_hot | -0.0012 | +-0.1 |
+| slow_cold | -0.0012 | +-0.1 |
+| fast_hot | -0.0012 | +-0.1 |
+| fast_cold | -0.0012 | +-0.1 |
+| 40 mismatch samples at tt, mean +- 3 sigma | -0.125 to +0.160 | +-0.3 |
+
+Over the 40 samples the ratio has a sigma of 0.047 %. The kit's 1 %/sqrt(area) per unit predicts 0.063 % for 17 against 12 units of 36 um2. A separate 200-instance run of the model gave 0.160 % per unit, as documented, so we take the lower figure to be the spread of 40 samples. With 0.063 % the ratio would still lie within +-0.21 %.
+
+The extracted capacitance of each capacitor against the hand value of units x (w l x 1.5 fF/um2 + 2 (w + l) x 40 aF/um) = units x 54.96 fF, from `scripts/cap_extract.py` on the netlist of `signoff extract signoff/primitives.toml cap_array`:
+
+| Capacitor | Units | Devices (fF) | Wiring between its plates (fF) | Total (fF) | Against hand value |
+|---|---|---|---|---|---|
+| CF | 17 | 934.32 | 10.485 | 944.81 | +1.12 % |
+| CR | 12 | 659.52 | 7.400 | 666.92 | +1.12 % |
+| C3 | 6 | 329.76 | 3.703 | 333.46 | +1.12 % |
+
+The whole difference is the wiring capacitance between the two plates of each unit (0.617 fF per unit), which scales with the unit count, so the CF/CR ratio is 1.416670 against 1.416667 (+0.0002 %, limit 0.2 %). A single 6 um unit extracted alone gave 0.30 fF of plate-to-plate wiring, 0.55 % above the hand value. In the array the stubs and trunks double that.
+
+## Parasitics for the sizing code
+
+The ratio bench holds every net but the stepped one, so only wiring between a capacitor's own plates enters it. The modulator also sees the capacitance of each plate to VSS and between capacitors. From the same extraction, the top plates carry about 5.8 fF per unit to VSS (CF_T to VSS 99 fF), the Metal4 VSS sheet gives the bottom plates 167 fF to VSS for CF, and neighbouring top trunks couple CF_T to CR_T with 65.9 fF. The sizing code must take these values from the extracted netlist rather than from the unit count.
