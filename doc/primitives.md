@@ -61,6 +61,8 @@ The charge ratio of CF to CR against 17/12 (bench `benches/cap_ratio.sp`, top pl
 | fast_cold | -0.0012 | +-0.1 |
 | 40 mismatch samples at tt, mean +- 3 sigma | -0.125 to +0.160 | +-0.3 |
 
+The bench itself is tested on ideal capacitors in `tests/test_cap_ratio_bench.py`. There an exact 17:12 ratio reads -0.0016 %, and CF or CR set 0.11 % high reads +0.108 % or -0.111 %, so the -0.0012 % at the corners is the integration error of the bench and not a drawn ratio error.
+
 Over the 40 samples the ratio has a sigma of 0.047 %. The kit's 1 %/sqrt(area) per unit predicts 0.063 % for 17 against 12 units of 36 um2. A separate 200-instance run of the model gave 0.160 % per unit, as documented, so we take the lower figure to be the spread of 40 samples. With 0.063 % the ratio would still lie within +-0.21 %.
 
 The extracted capacitance of each capacitor against the hand value of units x (w l x 1.5 fF/um2 + 2 (w + l) x 40 aF/um) = units x 54.96 fF, from `scripts/cap_extract.py` on the netlist of `signoff extract signoff/primitives.toml cap_array`:
