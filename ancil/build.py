@@ -1,7 +1,7 @@
 """Write the SPICE, GDS and LEF views of the example cells into build/.
 
-Run under KLayout so that the kit's PCells are loaded:
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r ancil/build.py -rd out=build -rd cells=a,b
+Run under KLayout (the Makefile sets KLAYOUT_PATH, so the kit's SG13_dev PCells are there too):
+    klayout -zz -r ancil/build.py -rd out=build -rd cells=a,b
 """
 
 import sys

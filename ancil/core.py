@@ -2,12 +2,11 @@
 
 import math
 import re
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 from ancil import tech
 
 NAME_RE = re.compile(r"^[a-z][a-z0-9_]*$")
-PCELL_LIB = "SG13_dev"
 
 
 class FieldError(ValueError):
@@ -81,9 +80,6 @@ class Primitive:
         from ancil.lef import write_lef
         return write_lef(cell, self.ports)
 
-    def describe(self):
-        return {f.name: getattr(self, f.name) for f in fields(self)}
-
 
 # DRAWING HELPERS
 def um(value):
@@ -106,23 +102,6 @@ def label(cell, metal, text, x, y):
     layout = cell.layout()
     index = layout.layer(*tech.label_layer(metal))
     cell.shapes(index).insert(kdb.Text(text, kdb.Trans(kdb.Point(um(x), um(y)))))
-
-
-def pcell(layout, device, **params):
-    """A variant of one of the kit's SG13_dev PCells; needs klayout -zz with KLAYOUT_PATH set."""
-    import klayout.db as kdb
-    library = kdb.Library.library_by_name(PCELL_LIB, "sg13g2")
-    if library is None:
-        raise RuntimeError(
-            f"PCell library {PCELL_LIB} is not loaded: run under 'klayout -zz' with "
-            "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
-    if library.layout().pcell_declaration(device) is None:
-        raise RuntimeError(f"{PCELL_LIB} has no PCell {device}")
-    values = {key: (f"{value}u" if isinstance(value, float) else str(value)) for key, value in params.items()}
-    cell = layout.create_cell(device, PCELL_LIB, values)
-    if cell is None:
-        raise RuntimeError(f"{PCELL_LIB}.{device} refused {values}")
-    return cell
 
 
 def place(parent, child, x=0.0, y=0.0, rotation=0, mirror=False):

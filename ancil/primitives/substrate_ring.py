@@ -126,7 +126,7 @@ class Ringed(Primitive):
         place(top, ring_cell)
         if "VSS" in self.content.ports:
             self._strap_vss(top, ring)
-        if "VSS" not in self.content.ports:
+        else:
             label(top, "Metal1", "VSS", ring.margin + ring.width / 2, ring.outer[1] / 2)
         return top
 

@@ -15,7 +15,7 @@ Both run from the repository root with `PDK_ROOT` pointing at the process kits (
 
 | Tool | Used for |
 |---|---|
-| KLayout (`klayout -zz`, Python module `klayout.db`) | drawing, the kit's SG13_dev PCells, the guard-ring check |
+| KLayout (`klayout -zz`, Python module `klayout.db`) | drawing, the guard-ring check, and the kit's cmim PCell against which the drawn capacitor unit is tested |
 | ngspice 45 with the kit's models | benches, run by signoff |
 | signoff | sign-off: DRC, LVS, extraction, LEF, benches on the extracted netlists, faults |
 | Python 3.11 with pytest | unit tests and our own checks |
