@@ -7,7 +7,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := primitives
 
-.PHONY: all views gds commit-views check-rings unit signoff test clean
+.PHONY: all views gds commit-views model check-rings unit signoff test clean
 
 all: views
 
@@ -25,6 +25,13 @@ commit-views: views
 	mkdir -p views/lef views/spice
 	cp build/lef/*.lef views/lef/
 	cp build/spice/*.spice views/spice/
+
+# MODULATOR MODEL
+# regenerates sizes/modulator2.toml and the sweep plot, and prints every study table
+model:
+	$(PYTHON) -m model.generate
+	$(PYTHON) -m model.sweep --plot doc/modulator2_sweep.png
+	$(PYTHON) -m model.studies all
 
 # OWN CHECKS ON THE BUILT VIEWS
 check-rings: views
