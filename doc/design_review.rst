@@ -16,7 +16,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - A plain FFT of the bits cannot show 40 dB of rejection at 7fN/4, because the NTF peaks there and quantization noise fills the bin.
      - critical
      - irr_db is taken on y - NTF(y - v/Vq), with the raw FFT printed beside it.
-     - Not built yet: model test (F = 1.4 reads 45.9 dB, 17/12 reads 61 dB) and the interferer bench on the extracted modulator2.
+     - Model part covered: tests/test_transfer.py (F = 1.4 gives 45.9 dB, 17/12 gives 61.2 dB), irr_db in model/spectrum.py with its tests, and the irr_db estimator table of doc/modulator2_model.md. Not built yet: the interferer bench on the extracted modulator2.
    * - 2
      - trnoise draws a new sequence on every run even with a fixed seed.
      - major
@@ -26,7 +26,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - Sampling skew between input branches fills the notch (0.2 ns on b2 leaves 23 dB).
      - critical
      - One early-phase net per path, \|D1 - 2D2 + D3\| below 20 ps after extraction, equal R C per branch.
-     - Not built yet: model sweep of delay, interferer bench at every corner.
+     - Model part covered: the delay and R C tables of doc/modulator2_model.md (0.2 ns on b2 leaves 23.0 dB, 20 ps of skew 49.1 dB) and tests/test_studies.py. Not built yet: the interferer bench at every corner and the extracted skew.
    * - 4
      - The OTA requirements did not close with the planned capacitors and current.
      - critical
@@ -36,17 +36,17 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The kT/C estimate was 15 to 20 dB optimistic.
      - critical
      - Written noise budget of at most -63 dBFS in band, input branch near 200 fF, CI1 near 230 fF.
-     - Not built yet: static .noise case against the kT/C hand calculation, sndr bench.
+     - Model part covered: the noise budget of doc/modulator2_model.md (x1 unit 16.7 fF, CI1 400 fF, input branch 267 fF at slow_hot) with tests against 4kT C/CI^2. Not built yet: the static .noise case and the sndr bench.
    * - 6
      - Four noise bins read 2.8 dB high on average.
      - major
      - Noise over the whole band with tone bins filled, second floor estimate over IF +/- 1 MHz, the larger used.
-     - Not built yet: spectrum routine tests on known noise.
+     - Covered in the model: tests/test_spectrum.py on known noise, and the SNDR estimator table of doc/modulator2_model.md (40 draws at 1024 and 8192 points). The single-record 0.5 dB case is a listed miss. Not built yet: 1024 against 8192 points in ``make characterise``.
    * - 7
      - irr_db differs from the rejection left in the bits.
      - major
      - irr_db is named the linear STF rejection and cross-checked with the model on extracted ratios.
-     - Not built yet: model cross-check test, ``make characterise`` record at tt.
+     - Model part covered: the irr_db estimator table (128, 256 and 1024 points against the exact linear value). Not built yet: the cross-check on extracted ratios and the ``make characterise`` record at tt.
    * - 8
      - A separate mismatch bench fed no row.
      - major
@@ -61,7 +61,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - Wake-up was neither sequenced nor measured.
      - major
      - Reset and DAC released on a CLK edge after the bias is ready; t_valid_ns from the loop residual.
-     - Not built yet: sndr bench and a test with a late start.
+     - Model part covered: t_valid and the loop residual in model/spectrum.py, and a test of an overload at the start in tests/test_studies.py. Not built yet: the sndr bench.
    * - 11
      - The slowest switch corner (ss, -40 C, 1.08 V) was not signed off.
      - major
@@ -71,12 +71,12 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The interferer's third-order product lands on the IF bin.
      - major
      - Wanted tone at 3N/8 + 3 in the interferer bench, im3_at_if_dbc printed, input switches sized for 60 dB.
-     - Not built yet: interferer bench.
+     - Model part covered: the third-order product table of doc/modulator2_model.md (the product equals the switch's full-scale HD3). Not built yet: the interferer bench.
    * - 13
      - An I/Q swap in the input paths does not fail SNDR.
      - major
      - The swap fault is planted in the a1 = -j DAC branch.
-     - Not built yet: the two [[fault]] entries on lvs and spec:sndr stand in signoff/pending.
+     - Model part covered: the swap table of doc/modulator2_model.md (a1 swapped gives 6.7 dB, input cross branches 85 to 89 dB) and tests/test_studies.py. Not built yet: the two [[fault]] entries on lvs and spec:sndr stand in signoff/pending.
    * - 14
      - Deleting a ring could delete its declaration.
      - major
@@ -86,4 +86,4 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The input full scale did not follow the DAC reference.
      - minor
      - Full scale is VDD/2 at every corner, the locked full_scale parameter.
-     - Not built yet: every modulator2 bench.
+     - Model part covered: the model reads full_scale of every corner from the locked limits (the noise budget uses 0.54 V at slow_hot). Not built yet: every modulator2 bench.

@@ -10,6 +10,8 @@ ROOT2 = math.sqrt(2)
 GRID = [round(1.30 + 0.02 * step, 2) for step in range(6)]
 REFERENCES = [("sqrt(2)", ROOT2), ("17/12", 17 / 12)]
 PLOTTED = [1.30, 1.35, 1.40, ROOT2]
+SWEEP = np.round(1.30 + 0.005 * np.arange(25), 3)
+REJECTION_TOP_DB = 100.0
 
 SAMPLES = 8192
 SETTLE = 256
@@ -105,8 +107,12 @@ def plot(path):
 
     fs = spectrum.FS
     f = np.linspace(0, fs, 3201)
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 7), sharex=True)
+    figure = plt.figure(figsize=(8, 10))
+    grid = figure.add_gridspec(3, 2)
+    upper = figure.add_subplot(grid[0, :])
+    lower = figure.add_subplot(grid[1, :], sharex=upper)
 
+    # RESPONSES
     for axes, build, symbol, name in ((upper, ntf1, "k", "NTF1"), (lower, stf1, "F", "STF1")):
         for value in PLOTTED:
             label = "sqrt(2)" if value == ROOT2 else f"{value:.2f}"
@@ -121,8 +127,39 @@ def plot(path):
 
     upper.text(3 * fs / 8e6, 15, " IF", fontsize=8)
     upper.text(7 * fs / 8e6, 15, " 7fN/4", fontsize=8)
+    upper.tick_params(labelbottom=False)
     lower.set_xlabel("frequency (MHz)")
     lower.set_xlim(0, fs / 1e6)
+
+    # SWEPT FIGURES
+    points = np.sort(np.append(SWEEP, ROOT2))
+    exact = int(np.flatnonzero(points == ROOT2)[0])
+    sqnr = np.array([sqnr_db(k) for k in points])
+    rejection = np.minimum([rejection_db(stf1(F)) for F in points], REJECTION_TOP_DB)
+    left = figure.add_subplot(grid[2, 0])
+    right = figure.add_subplot(grid[2, 1])
+
+    for axes, values, symbol in ((left, sqnr, "k"), (right, rejection, "F")):
+        axes.plot(points, values, marker=".", markersize=4, linewidth=1)
+        axes.axvline(ROOT2, color="tab:red", linestyle="--", linewidth=0.8, label="sqrt(2)")
+        axes.axvline(17 / 12, color="tab:green", linestyle=":", linewidth=0.8, label="17/12")
+        axes.set_xlabel(symbol)
+        axes.set_xlim(SWEEP[0], SWEEP[-1])
+        axes.grid(True, linewidth=0.3)
+        axes.legend(loc="upper left", fontsize=8)
+
+    left.plot(ROOT2, sqnr[exact], "o", color="tab:red", markersize=5)
+    left.annotate(f"{sqnr[exact]:.1f} dB", (ROOT2, sqnr[exact]), xytext=(-8, 0),
+                  textcoords="offset points", ha="right", va="center", fontsize=8)
+    left.set_ylabel("in-band SQNR (dB)")
+
+    # The double zero gives infinite rejection, so the point is drawn at the top edge.
+    right.plot(ROOT2, REJECTION_TOP_DB, "^", color="tab:red", markersize=6, clip_on=False)
+    right.annotate("double zero", (ROOT2, REJECTION_TOP_DB), xytext=(-8, -4),
+                   textcoords="offset points", ha="right", va="top", fontsize=8)
+    right.set_ylabel("rejection at 7fN/4 (dB)")
+    right.set_ylim(20, REJECTION_TOP_DB)
+
     figure.tight_layout()
     figure.savefig(path, dpi=100, metadata={"Software": None})
     plt.close(figure)

@@ -178,3 +178,19 @@ def test_edited_sizes_fail_the_check(tmp_path, monkeypatch):
     monkeypatch.setattr(generate, "OUTPUT", copy)
     monkeypatch.setattr(generate.design, "ROOT", tmp_path)
     assert generate.main(["--check"]) == 1
+
+
+# WAKE-UP: RESIDUAL OF A LATE START
+@pytest.mark.parametrize("overload, settled_by", [(0, 16), (64, 160)])
+def test_t_valid_follows_an_overload_at_the_start(loop, overload, settled_by):
+    from model import spectrum
+    n = 1024
+    u = studies.tones(n, 0, (3 * n // 8 + 1, studies.level(-15.5), 0.0))
+    u[:overload] = 1.5 * np.exp(2j * np.pi * 0.3 * np.arange(overload))
+    # state noise stands in for thermal noise, without which the residual is rounding only
+    noise = 1e-4 * np.random.default_rng(11).standard_normal((n, 4))
+    bits, adder, _ = studies.simulate(loop, u, noise=noise, clip=1.0)
+    (ntf, _), (stf, _) = transfer(loop)
+    residual = spectrum.loop_residual(bits, adder, 1.0, u, ntf, stf)
+    t_valid = spectrum.t_valid(residual) * design.FS
+    assert overload <= t_valid <= settled_by
