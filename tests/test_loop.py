@@ -141,3 +141,15 @@ def test_missing_reference_fails(design):
 def test_bad_input_record_fails(design, record):
     with pytest.raises(LoopError, match="input record"):
         simulate(design, record)
+
+
+# SECOND SIMULATION
+def test_branch_list_and_polynomial_loop_give_the_same_bits(design):
+    from model.transfer import simulate as simulate_polynomials
+    ideal = values(design, 1 / SQRT2, SQRT2, 17 / 4, 17 / 2)
+    n = np.arange(4096)
+    u = 10 ** (-15.5 / 20) * np.exp(2j * np.pi * 1537 * n / 4096)
+    bits, adder, _ = simulate(design, u, values=ideal)
+    reference, reference_adder = simulate_polynomials(NTF1, STF1, u)
+    assert np.mean(bits == reference) > 0.999
+    assert np.max(np.abs(adder - reference_adder)) < 1e-6
