@@ -12,14 +12,14 @@ Each path has two fully differential SC integrators that retain their charge (x'
 - x2' = p x2 + k x1 + b2 u - a2 v
 - y = s2 x2 + j u, and v = sign(Re y) + j sign(Im y)
 
-Both integrators have the pole p = r(-1 + j) with r = 17/24, so the NTF is (1 - p z^-1)^2. Its double zero lies exactly on the IF angle (3 pi/4) at radius 1.0017. The integer ratio also gives k = 2r = 17/12. The other coefficients follow from the pole and F = 17/12 (0.17 % above sqrt(2)): a2 = 2p, a1 = p^2/k = -jr, b2 = -(F + k)(1 + j), b1 = (F + k)^2/(2k) and b3 = j. The coupling from x1 to x2 is k instead of 1, so that a1 and b1 come out in whole units.
+Both integrators have the pole p = r(-1 + j) with r = 17/24, so the NTF is (1 - p z^-1)^2. Its double zero lies on the IF angle (3 pi/4) at radius 1.0017. The integer ratio also gives k = 2r = 17/12. The other coefficients follow from the pole and F = 17/12 (0.17 % above sqrt(2)): a2 = 2p, a1 = p^2/k = -jr, b2 = -(F + k)(1 + j), b1 = (F + k)^2/(2k) and b3 = j. The coupling from x1 to x2 is k instead of 1, so that a1 and b1 come out in whole units.
 
 | Transfer | Realised (k = F = 17/12) | For k = F = sqrt(2) |
 |---|---|---|
-| NTF | 1 + k(1 - j)z^-1 - j(k^2/2)z^-2 | NTF1 exactly |
-| STF | j - F(1 + j)z^-1 + (F^2/2)z^-2 | STF1 exactly |
+| NTF | 1 + k(1 - j)z^-1 - j(k^2/2)z^-2 | NTF1 |
+| STF | j - F(1 + j)z^-1 + (F^2/2)z^-2 | STF1 |
 
-The realised polynomials differ from NTF1 and STF1 only in the last coefficient, which is 0.35 % high. We kept the double zeros rather than NTF1(17/12) exactly. With a rational k the NTF1 form forces the product of the zeros to magnitude 1, which splits them radially to radii 0.943 and 1.061 and costs 26 dB of SQNR (the k = 17/12 row of the sweep below). The double STF zero at radius 0.9983 gives a nominal rejection at 7fN/4 of 122.5 dB. STF1(17/12) would give 61.2 dB. A pole slightly outside the unit circle also leaves room for the leakage of a finite-gain OTA, which pulls the pole inward.
+The realised polynomials differ from NTF1 and STF1 only in the last coefficient, which is 0.35 % high. We kept the double zeros rather than the NTF1 form with k = 17/12. With a rational k the NTF1 form forces the product of the zeros to magnitude 1, which splits them radially to radii 0.943 and 1.061 and costs 26 dB of SQNR (the k = 17/12 row of the sweep below). The double STF zero at radius 0.9983 gives a nominal rejection at 7fN/4 of 122.5 dB. STF1(17/12) would give 61.2 dB. A pole slightly outside the unit circle also leaves room for the leakage of a finite-gain OTA, which pulls the pole inward.
 
 The tests hold the code to this. The branch list with the ideal values r = 1/sqrt(2) and F = sqrt(2) gives NTF1 and STF1 to 1e-12. A time-domain run of it with one-bit quantizers obeys v = STF1 u + NTF1 (v - y) to 1e-9. The realised list obeys its own polynomials to the same precision.
 
