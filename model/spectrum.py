@@ -148,34 +148,35 @@ def _is_vector(part):
         return False
 
 
-def _coefficients(values, name):
+def check_coefficients(values, name):
     if values is None:
-        raise RecordError(f"tf: {name} is missing")
+        raise RecordError(f"{name}: coefficients are missing")
     try:
         values = np.asarray(values, dtype=np.complex128)
     except (TypeError, ValueError):
-        raise RecordError(f"tf: {name} is not numeric") from None
+        raise RecordError(f"{name}: coefficients are not numeric") from None
     if values.ndim != 1 or values.size == 0:
-        raise RecordError(f"tf: {name} must be a non-empty 1-D array, got shape {values.shape}")
+        raise RecordError(f"{name}: must be a non-empty 1-D array, got shape {values.shape}")
     if not np.isfinite(values).all():
-        raise RecordError(f"tf: {name} holds NaN or inf")
+        raise RecordError(f"{name}: holds NaN or inf")
     return values
 
 
-def _transfer(tf):
+def check_transfer(tf, name="tf"):
+    """A polynomial in z^-1, or a (num, den) pair of them with den[0] = 1."""
     if isinstance(tf, (tuple, list)) and len(tf) == 2 and all(_is_vector(part) for part in tf):
         num, den = tf
     else:
         num, den = tf, [1.0]
-    num = _coefficients(num, "numerator")
-    den = _coefficients(den, "denominator")
+    num = check_coefficients(num, f"{name} numerator")
+    den = check_coefficients(den, f"{name} denominator")
     if den[0] != 1:
-        raise RecordError(f"tf: denominator must start with 1, got {den[0]}")
+        raise RecordError(f"{name} denominator: must start with 1, got {den[0]}")
     return num, den
 
 
 def apply(tf, x):
-    num, den = _transfer(tf)
+    num, den = check_transfer(tf)
     x = check_record(x, "x")
     n = x.size
     out = np.convolve(x, num)[:n].copy()

@@ -1,9 +1,9 @@
 import argparse
 import math
-from fractions import Fraction
 
 import numpy as np
 
+from ancil.tech import CMIM_AREA_F_PER_UM2, CMIM_PERIM_F_PER_UM
 from model import design, spectrum
 from model.loop import complex_matrices, input_responses, responses, simulate, synthesize, transfer
 
@@ -31,7 +31,7 @@ def run(loop, u, settle=SETTLE, **options):
     return bits[settle:], adder[settle:], states[settle:]
 
 
-def measured_sndr(loop, bits, adder, tone_bin, ntf=None):
+def measured_sndr(bits, adder, tone_bin, ntf=None):
     """SNDR with both estimates; a loop whose I and Q are not matched uses the band sum alone."""
     if ntf is None:
         return spectrum.sndr(bits, tone_bin)
@@ -62,7 +62,7 @@ def sqnr_sweep(loop, levels, n=SAMPLES):
     for dbfs in levels:
         bits, adder, _ = run(loop, tones(n, SETTLE, (tone_bin, level(dbfs), 0.0)))
         try:
-            result.append(measured_sndr(loop, bits, adder, tone_bin, ntf).sndr_db)
+            result.append(measured_sndr(bits, adder, tone_bin, ntf).sndr_db)
         except spectrum.RecordError:
             result.append(float("nan"))
     return result
@@ -298,7 +298,6 @@ def first_unit_for(target_dbfs, loop, fixed_ff, temp_c, full_scale, ota_excess):
 
 def unit_side_um(capacitance_ff, grid=0.005):
     """Side of the smallest square cap_cmim unit on the grid with at least this capacitance."""
-    from ancil.tech import CMIM_AREA_F_PER_UM2, CMIM_PERIM_F_PER_UM
     steps = 1
     while True:
         side = steps * grid
@@ -308,7 +307,6 @@ def unit_side_um(capacitance_ff, grid=0.005):
 
 
 def unit_ff(side_um):
-    from ancil.tech import CMIM_AREA_F_PER_UM2, CMIM_PERIM_F_PER_UM
     return (CMIM_AREA_F_PER_UM2 * side_um ** 2 + CMIM_PERIM_F_PER_UM * 4 * side_um) * 1e15
 
 
@@ -340,11 +338,11 @@ def study_swap(msa):
     tone_bin = spectrum.sndr_tone_bin(n)
     u = tones(n, SETTLE, (tone_bin, level(msa - WANTED_BELOW_MSA_DB), 0.0))
     bits, adder, _ = run(loop, u)
-    rows = [("none", f"{measured_sndr(loop, bits, adder, tone_bin).sndr_db:.1f}")]
+    rows = [("none", f"{measured_sndr(bits, adder, tone_bin).sndr_db:.1f}")]
     for name in dict.fromkeys(b.name for b in loop.branches if b.source[-1] != b.destination[-1]):
         swapped = loop.swapped(name)
         bits, adder, _ = run(swapped, u, clip=1e6)
-        rows.append((name, f"{measured_sndr(swapped, bits, adder, tone_bin).sndr_db:.1f}"))
+        rows.append((name, f"{measured_sndr(bits, adder, tone_bin).sndr_db:.1f}"))
     return table(("cross-coupled coefficient with I-to-Q and Q-to-I wires exchanged", "SNDR (dB, band sum)"), rows)
 
 

@@ -2,37 +2,13 @@ import math
 
 import numpy as np
 
+from model.spectrum import check_coefficients, check_transfer
+
 FS = 32e6
 ROUNDING = 1e-12  # relative numerator level taken as an exact zero
 
 
 # INPUT CHECKS
-def _coefficients(poly, name="polynomial"):
-    try:
-        coefficients = np.asarray(poly, dtype=complex)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name}: not a list of numbers ({error})") from None
-    if coefficients.ndim != 1:
-        raise ValueError(f"{name}: must be one-dimensional, got shape {coefficients.shape}")
-    if coefficients.size == 0:
-        raise ValueError(f"{name}: empty")
-    if not np.all(np.isfinite(coefficients)):
-        raise ValueError(f"{name}: holds NaN or infinite coefficients")
-    return coefficients
-
-
-def _transfer(tf):
-    if isinstance(tf, tuple):
-        if len(tf) != 2:
-            raise ValueError(f"a rational transfer is a (num, den) pair, got {len(tf)} parts")
-        numerator = _coefficients(tf[0], "numerator")
-        denominator = _coefficients(tf[1], "denominator")
-        if denominator[0] != 1:
-            raise ValueError(f"denominator: den[0] must be 1, got {denominator[0]}")
-        return numerator, denominator
-    return _coefficients(tf), np.ones(1, dtype=complex)
-
-
 def _parameter(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
         raise ValueError(f"{name}: must be a real number, got {value!r}")
@@ -54,7 +30,7 @@ def stf1(F):
 
 # FREQUENCY RESPONSE
 def evaluate(tf, f_hz, fs=FS):
-    numerator, denominator = _transfer(tf)
+    numerator, denominator = check_transfer(tf)
     f = np.asarray(f_hz, dtype=float)
     if not np.all(np.isfinite(f)):
         raise ValueError("f_hz: holds NaN or infinite frequencies")
@@ -69,7 +45,7 @@ def evaluate(tf, f_hz, fs=FS):
 
 
 def zeros(poly):
-    return np.roots(_coefficients(poly))
+    return np.roots(check_coefficients(poly, "polynomial"))
 
 
 def zero_table(poly, fs=FS):
@@ -91,7 +67,7 @@ def zero_table(poly, fs=FS):
 
 def rejection_db(stf, fs=FS):
     fs = _parameter(fs, "fs")
-    numerator, denominator = _transfer(stf)
+    numerator, denominator = check_transfer(stf, "stf")
     wanted = abs(evaluate((numerator, denominator), 3 * fs / 8, fs))
     image = abs(evaluate((numerator, denominator), 7 * fs / 8, fs))
 
@@ -107,11 +83,11 @@ def rejection_db(stf, fs=FS):
 
 # BEHAVIOURAL MODULATOR
 def simulate(ntf, stf, u):
-    ntf = _coefficients(ntf, "ntf")
-    stf = _coefficients(stf, "stf")
+    ntf = check_coefficients(ntf, "ntf")
+    stf = check_coefficients(stf, "stf")
     if ntf[0] != 1:
         raise ValueError(f"ntf: ntf[0] must be 1, got {ntf[0]}")
-    u = _coefficients(u, "u")
+    u = check_coefficients(u, "u")
 
     feedback = ntf[1:]
     bits = np.empty(u.size, dtype=complex)

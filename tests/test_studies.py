@@ -142,7 +142,7 @@ def test_swapped_a1_destroys_the_noise_shaping(loop):
     results = {}
     for name in ("a1", "bf2x"):
         bits, adder, _ = studies.run(loop.swapped(name), tone, clip=1e6)
-        results[name] = studies.measured_sndr(loop, bits, adder, 3 * n // 8 + 1).sndr_db
+        results[name] = studies.measured_sndr(bits, adder, 3 * n // 8 + 1).sndr_db
     assert results["a1"] < 20 < 80 < results["bf2x"]
 
 

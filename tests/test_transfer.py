@@ -196,11 +196,11 @@ def test_ntf_must_start_with_one():
 
 
 def test_garbled_input_fails():
-    with pytest.raises(ValueError, match="not a list of numbers"):
+    with pytest.raises(ValueError, match="not numeric"):
         zeros(["one", "two"])
     with pytest.raises(ValueError, match="NaN"):
         simulate(ntf1(ROOT2), stf1(ROOT2), np.array([0.1, np.nan]))
     with pytest.raises(ValueError, match="empty"):
         simulate(ntf1(ROOT2), stf1(ROOT2), [])
-    with pytest.raises(ValueError, match=r"den\[0\] must be 1"):
+    with pytest.raises(ValueError, match="must start with 1"):
         evaluate(([1.0], [2.0, 1.0]), IF)
