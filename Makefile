@@ -5,9 +5,9 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONDONTWRITEBYTECODE := 1
 
-CONFIGS := primitives
+CONFIGS := primitives cells
 
-.PHONY: all views gds commit-views model check-rings unit signoff test clean
+.PHONY: all views gds commit-views model sizes check-rings unit signoff test clean
 
 all: views
 
@@ -17,6 +17,9 @@ views:
 	$(KLAYOUT) -zz -r ancil/build.py -rd out=build > build/build.log 2>&1 || { cat build/build.log; exit 1; }
 	@cat build/build.log
 	@grep -q '^built ' build/build.log && ! grep -q '^build: ' build/build.log
+	$(PYTHON) cells/ota/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/ota/layout.py -rd out=build/cells > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
+	@cat build/cells.log
 
 gds: views
 
@@ -33,9 +36,16 @@ model:
 	$(PYTHON) -m model.sweep --plot doc/modulator2_sweep.png
 	$(PYTHON) -m model.studies all
 
+# OTA SIZING
+# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), the OTA benches and signoff/cells.toml
+sizes:
+	$(PYTHON) -m sizing.ota
+	$(PYTHON) cells/ota/benches.py
+
 # OWN CHECKS ON THE BUILT VIEWS
 check-rings: views
 	$(PYTHON) scripts/ring_check.py signoff/rings.toml
+	$(PYTHON) scripts/ring_check.py cells/rings.toml
 
 # TESTS
 # the extraction test reads the built views

@@ -1,6 +1,6 @@
 """The example instances signed off in signoff/primitives.toml."""
 
-from ancil.primitives import CapArray, Ringed, SwitchPair
+from ancil.primitives import CapArray, CurrentMirror, DiffPair, Ringed, SwitchPair
 
 # F branch (CF) against its reference (CR) in 17:12 units, with a third capacitor
 CAP_ARRAY = Ringed(
@@ -19,4 +19,17 @@ SWITCH_PAIR = Ringed(
     content=SwitchPair(name="switch_pair_core", w_n=2.0, w_p=4.0, l=0.13, fingers=2, dummies=1),
 )
 
-EXAMPLES = [CAP_ARRAY, SWITCH_PAIR]
+# PMOS input pair of an integrator OTA
+DIFF_PAIR = Ringed(
+    name="diff_pair",
+    content=DiffPair(name="diff_pair_core", kind="pmos", w=16.0, l=0.5, fingers=8, common="source"),
+)
+
+# NMOS 1:2:2 mirror with the reference diode-connected
+CURRENT_MIRROR = Ringed(
+    name="current_mirror",
+    content=CurrentMirror(name="current_mirror_core", kind="nmos", w=2.0, l=1.0, fingers=1, ratio=(1, 2, 2),
+                          diode=True),
+)
+
+EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR]

@@ -18,9 +18,11 @@ RULES = {
     "Act.b": 0.21,   # min Activ space
     # 5.8 GatPoly
     "Gat.a": 0.13,   # min GatPoly width
+    "Gat.b": 0.18,   # min GatPoly space
     "Gat.c": 0.18,   # min GatPoly extension over Activ (end cap)
     # 5.10 pSD
     "pSD.a": 0.31,   # min pSD width
+    "pSD.b": 0.31,   # min pSD space
     "pSD.c": 0.18,   # min pSD enclosure of P+Activ in NWell
     "pSD.i": 0.30,   # min pSD enclosure of PFET gate
     "pSD.c1": 0.03,  # min pSD enclosure of P+Activ in PWell
@@ -40,6 +42,7 @@ RULES = {
     "M1.a": 0.16,    # min Metal1 width
     "M1.b": 0.18,    # min Metal1 space
     "M1.c1": 0.05,   # min Metal1 endcap enclosure of Cont
+    "M1.d": 0.09,    # min Metal1 area, um2
     "M1.e": 0.22,    # Metal1 space, one line over 0.3 um wide
     # 5.17 Metal(n), n = 2..5
     "Mn.a": 0.20,    # min Metal(n) width
@@ -48,6 +51,7 @@ RULES = {
     "Mn.f": 0.60,    # Metal(n) space, one line over 10 um wide and parallel run over 10 um
     # 5.19 Via1
     "V1.a": 0.19,    # Via1 width
+    "V1.c1": 0.05,   # min Metal1 endcap enclosure of Via1
     # 5.20 Via(n), n = 2..4
     "Vn.a": 0.19,    # Via(n) width
     "Vn.b": 0.22,    # min Via(n) space

@@ -31,12 +31,12 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The OTA requirements did not close with the planned capacitors and current.
      - critical
      - Sizing code derives feedback factor, load, gm, slew and swing from the branch list at every corner.
-     - Not built yet: OTA benches at every corner, sndr bench.
+     - OTA part covered: sizing/integrator.py and sizing/ota.py derive every requirement from the branch list, and the OTA benches run on the extracted ota1 and ota2 at the five corners in signoff/cells.toml (doc/ota.md). Settling, noise and swing at the slow and hot corners are open in signoff/pending with their figures. Not built yet: the sndr bench.
    * - 5
      - The kT/C estimate was 15 to 20 dB optimistic.
      - critical
      - Written noise budget of at most -63 dBFS in band, input branch near 200 fF, CI1 near 230 fF.
-     - Model part covered: the noise budget of doc/modulator2_model.md (x1 unit 16.7 fF, CI1 400 fF, input branch 267 fF at slow_hot) with tests against 4kT C/CI^2. Not built yet: the static .noise case and the sndr bench.
+     - Model part covered: the noise budget of doc/modulator2_model.md (x1 unit 16.7 fF, CI1 400 fF, input branch 267 fF at slow_hot) with tests against 4kT C/CI^2. OTA part covered: the OTA noise bench (.noise of the integrate phase) at every corner, its comparison with a hand calculation in tests/test_ota_hand.py, and the model's in-band noise with the measured OTA noise (sizing/feedback.py, doc/ota.md). Not built yet: the static .noise case of the sampling network and the sndr bench.
    * - 6
      - Four noise bins read 2.8 dB high on average.
      - major
@@ -66,7 +66,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The slowest switch corner (ss, -40 C, 1.08 V) was not signed off.
      - major
      - slow_cold and fast_hot are locked corners; switches are sized at slow_cold.
-     - Every row of signoff/primitives.toml runs at the five corners now (cap_ratio). Switch sizing is not built yet.
+     - Every row of signoff/primitives.toml and signoff/cells.toml runs at the five corners. sizing/ota.py sizes the integrator switches at slow_cold (sizes/ota.toml); it shows that a plain transmission gate near VDD/2 needs 40 to 420 um of NMOS width there, so the bottom-plate switches need a boosted gate. Not built yet: the switches themselves.
    * - 12
      - The interferer's third-order product lands on the IF bin.
      - major

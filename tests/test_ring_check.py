@@ -257,6 +257,8 @@ def test_primitives_ring_list_names_both_examples():
     assert {(r.cell, r.gds, r.kind, r.net) for r in listed} == {
         ("cap_array", "build/gds/cap_array.gds", "substrate", "VSS"),
         ("switch_pair", "build/gds/switch_pair.gds", "substrate", "VSS"),
+        ("diff_pair", "build/gds/diff_pair.gds", "substrate", "VSS"),
+        ("current_mirror", "build/gds/current_mirror.gds", "substrate", "VSS"),
     }
 
 

@@ -212,3 +212,48 @@ def test_ports_labelled_mirror_matched(built):
     for port in ("CK", "CKB", "VDD", "VSS"):
         assert found[port][0] == "Metal1"
         assert flip * kdb.Point(found[port][1]) == kdb.Point(found[port][1])
+
+
+def substrate_ties(cell, vss):
+    """p+ tie Activ of a cell under the Metal1 rail through vss (a point in the cell), holding contacts."""
+    layout = cell.layout()
+    region = lambda name: kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
+    rail = kdb.Region([polygon for polygon in region("Metal1").merged().each() if polygon.inside(vss)])
+    assert not rail.is_empty(), f"no Metal1 at the VSS label in cell {cell.name}"
+    ties = (region("Activ") & region("pSD")) - region("GatPoly") - region("NWell")
+    return ties.interacting(region("Cont") & rail) & rail
+
+
+def core_vss(layout):
+    """The VSS label of the top cell, in the core's coordinates."""
+    top, core = layout.cell("switch_pair"), layout.cell("switch_pair_core")
+    placed = [instance for instance in top.each_inst() if instance.cell_index == core.cell_index()]
+    return core, placed[0].trans.inverted() * kdb.Point(labels(top)["VSS"][1])
+
+
+def test_substrate_tie_under_the_vss_rail(built):
+    core, vss = core_vss(built)
+    ties = substrate_ties(core, vss)
+    assert ties.count() == 1
+    nmos = kdb.Region(core.begin_shapes_rec(built.layer(*tech.layer("Activ")))) - \
+        kdb.Region(core.begin_shapes_rec(built.layer(*tech.layer("pSD")))) - \
+        kdb.Region(core.begin_shapes_rec(built.layer(*tech.layer("NWell"))))
+    tie = ties.bbox()
+    assert tie.left <= nmos.bbox().left and tie.right >= nmos.bbox().right, "tie is shorter than the NMOS row"
+    assert tie.top < nmos.bbox().bottom
+
+
+def test_substrate_ties_finds_none_without_psd(built):
+    core, vss = core_vss(built)
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    copy = layout.create_cell("copy")
+    copy.copy_tree(core)
+    copy.shapes(layout.layer(*tech.layer("pSD"))).clear()
+    assert substrate_ties(copy, vss).is_empty()
+
+
+def test_substrate_ties_fails_off_the_rail(built):
+    core, vss = core_vss(built)
+    with pytest.raises(AssertionError, match="no Metal1"):
+        substrate_ties(core, kdb.Point(vss.x, core.bbox().bottom - 1000))

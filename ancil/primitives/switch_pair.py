@@ -19,7 +19,7 @@ RAIL_SPACE = 0.25        # rails are over 0.3 um wide (M1.e)
 BAR = 0.24               # Metal2 bar joining the columns of one net
 ISLAND_GAP = 0.30        # between Activ islands, over Act.b
 MIDDLE = 1.00            # NMOS Activ top to PMOS Activ bottom, NWell edge halfway (NW.c, NW.d)
-TAP = 0.40               # NWell tie Activ height
+TAP = 0.40               # NWell and substrate tie Activ height
 
 # Nets of the diffusion columns of one switch, from its outer edge inwards
 SWITCH_NETS = ("A", "B")
@@ -118,6 +118,8 @@ class SwitchPair(Primitive):
         rows["vdd"] = (rows["ckb"][1] + RAIL_SPACE, rows["ckb"][1] + RAIL_SPACE + RAIL)
         middle = (rows["vdd"][0] + rows["vdd"][1]) / 2
         rows["tap"] = (middle - TAP / 2, middle + TAP / 2)
+        middle = (rows["vss"][0] + rows["vss"][1]) / 2
+        rows["ptap"] = (middle - TAP / 2, middle + TAP / 2)
         rows["nwell"] = (n_top + MIDDLE / 2, rows["tap"][1] + RULES["NW.e"])
         rows["psd"] = (p_bottom - RULES["pSD.i"], rows["p_pad"][1] + RULES["Cnt.d"])
         rows["bar_A"] = n_top + MIDDLE / 4
@@ -153,7 +155,10 @@ class SwitchPair(Primitive):
         # supplies
         box(cell, "Metal1", -half, rows["vss"][0], half, rows["vss"][1])
         box(cell, "Metal1", -half, rows["vdd"][0], half, rows["vdd"][1])
-        self._draw_tap(cell, rows, outer)
+        self._draw_tap(cell, rows["tap"], outer)
+        self._draw_tap(cell, rows["ptap"], outer)
+        enclosure = RULES["pSD.c1"]
+        box(cell, "pSD", -outer - enclosure, rows["ptap"][0] - enclosure, outer + enclosure, rows["ptap"][1] + enclosure)
         box(cell, "NWell", -half, rows["nwell"][0], half, rows["nwell"][1])
         psd = tech.snap(outer + RULES["pSD.c"])
         box(cell, "pSD", -psd, rows["psd"][0], psd, rows["psd"][1])
@@ -228,8 +233,8 @@ class SwitchPair(Primitive):
         first = tech.snap(bottom + (top - bottom - used) / 2)
         return [tech.snap(first + k * CONTACT_PITCH) for k in range(count)]
 
-    def _draw_tap(self, cell, rows, outer):
-        bottom, top = rows["tap"]
+    def _draw_tap(self, cell, band, outer):
+        bottom, top = band
         box(cell, "Activ", -outer, bottom, outer, top)
         count = int((2 * outer - 2 * RULES["Cnt.c"] + RULES["Cnt.b"]) / CONTACT_PITCH + 1e-6)
         used = count * CONTACT + (count - 1) * RULES["Cnt.b"]

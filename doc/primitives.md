@@ -22,7 +22,7 @@ The example holds the F branch (CF, 17 units) against its reference (CR, 12 unit
 
 ## SwitchPair
 
-A matched pair of CMOS transmission gates, one for the I path and one for the Q path. The NMOS row holds a dummy, the I switch, the Q switch and another dummy. The PMOS row in its NWell above repeats this arrangement. The Q half is drawn as an exact mirror of the I half, so both paths see the same neighbours and the same wire lengths. The dummies sit on their own Activ islands with every terminal on their supply (NMOS on VSS, PMOS on VDD), and LVS drops them as shorted devices. Each finger must be at least 0.30 um wide so that a contact fits across it. The NWell tie is an n+ strip under the VDD rail.
+A matched pair of CMOS transmission gates, one for the I path and one for the Q path. The NMOS row holds a dummy, the I switch, the Q switch and another dummy. The PMOS row in its NWell above repeats this arrangement. The Q half is drawn as an exact mirror of the I half, so both paths see the same neighbours and the same wire lengths. The dummies sit on their own Activ islands with every terminal on their supply (NMOS on VSS, PMOS on VDD), and LVS drops them as shorted devices. Each finger must be at least 0.30 um wide so that a contact fits across it. The NWell tie is an n+ strip under the VDD rail, and a p+ substrate tie runs under the VSS rail the width of the NMOS row, so a row of switch pairs keeps every NMOS within the latch-up distance (LU.b) of a tie.
 
 | Port | Function |
 |---|---|
@@ -34,6 +34,36 @@ A matched pair of CMOS transmission gates, one for the I path and one for the Q 
 | VSS | NMOS dummies, Metal1 rail at the bottom edge |
 
 The example uses the 2 um / 4 um transmission gate of the design review, with two fingers per device and one dummy at each end.
+
+## DiffPair
+
+A matched pair of MOS devices A and B in one row, in common-centroid A B B A order with a dummy gate at each end, so both devices have the same centroid and the same neighbours. In source mode (an input pair) adjacent A and B fingers share the common source diffusion, and the strips read DA S DB S ... DA, so DA has one more end column than DB. In gate mode (a cascode pair) A and B have separate sources, so the row is cut at every A/B boundary into drain-sharing groups (A | B B | A A | ... | A). GA is strapped below the row and GB above, and in gate mode the common G is strapped below. Every signal net leaves on a horizontal Metal2 bar across the row, labelled there. A pmos row sits in its own NWell with an n+ tie under the VDD rail, and carries a substrate-tap rail for VSS along the bottom, which Ringed straps to the ring.
+
+| Port | Function |
+|---|---|
+| DA, DB | drains of A and B |
+| GA, GB | gates of A and B (source mode) |
+| S | common source (source mode) |
+| SA, SB | sources of A and B (gate mode) |
+| G | common gate (gate mode) |
+| VDD | NWell tie and pmos dummies (pmos only) |
+| VSS | substrate tie and nmos dummies |
+
+`fingers` counts the gates of each device and must be even. `w` is the total width of each device. The example is the pmos input pair of an integrator OTA at w = 16 um, l = 0.5 um and 8 fingers.
+
+## CurrentMirror
+
+Devices with a common gate G and a common source S in integer unit ratios, one row with a dummy gate at each end. Device 0 is the reference and, with `diode` set, its drain is joined to G inside the cell, so it has no D0 port. The units are interdigitated so that every centroid lies at the row centre: groups of four gates become drain-sharing pairs mirrored about the centre, a leftover pair is split one gate to each side, and a lone gate goes to the middle, taken by the device with the fewest gates. Where a drain cannot be shared the row is cut into strips in mirror pairs. The gate's Metal1 line runs under every drain column tied to the gate, so a diode reference in an outer column still reaches G. A one-device ratio such as (1,) gives a single transistor or a single diode.
+
+| Port | Function |
+|---|---|
+| D0, D1, ... | drains in ratio order (D0 only without `diode`) |
+| G | common gate |
+| S | common source |
+| VDD | NWell tie and pmos dummies (pmos only) |
+| VSS | substrate tie and nmos dummies |
+
+`w` is the width of one unit and `fingers` the gates per unit. The example is an nmos 1 : 2 : 2 mirror at w = 2 um and l = 1 um with the reference as a diode. Both DiffPair and CurrentMirror build their row with the same row code (`MosRow` in ancil/primitives/diff_pair.py).
 
 ## SubstrateRing
 
