@@ -35,7 +35,9 @@ GM_ID_NCASCODE = 16.0
 GM_ID_PCASCODE = 16.0
 VDS_SIZING = 0.3
 CASCODE_MARGIN_V = 0.02   # drain-source room above vdsat for the sink and source under a cascode
-GM_MARGIN = 1.6           # the step deck needs about 1.6 times the single-pole gm at slow_hot (feedthrough dip, slewing, switches)
+# The step deck needs about 1.6 times the single-pole gm at slow_hot, for the feedthrough dip,
+# the slewing and the switches that the settling model leaves out.
+GM_MARGIN = 1.6
 MAX_FINGER_UM = 4.0
 
 # CMFB AND POWER-DOWN DEVICES
@@ -52,8 +54,9 @@ SWITCH_TAU_S = 0.4e-9     # R C of each branch, two switches in series
 SWITCH_L = 0.13
 
 # Supply cap of the sizing. ota2 is given ota1's current: at the plan's 200 uA share its settling
-# error in the step deck was 3.4 % at slow_hot, which the model turns into 37 dB of rejection, below
-# the locked 40 dB. Its supply row keeps the plan's share and stands open in signoff/pending.
+# error in the step deck on the schematic was 3.4 % at slow_hot, which the model turns into 37.6 dB
+# of rejection (39.7 dB with ota1's error), below the locked 40 dB. Its supply row keeps the plan's
+# share and stands open in signoff/pending.
 SUPPLY_CAP_A = {"ota1": 300e-6, "ota2": 300e-6}
 
 OTAS = {
@@ -193,13 +196,12 @@ def size(name, data, corners, steps):
     currents = {"tail_ua": tail * 1e6, "cascode_ua": cascode * 1e6, "sink_ua": sink_units * IBIAS_A * 1e6,
                 "supply_ua": (tail + 2 * cascode + BIAS_BRANCHES * IBIAS_A) * 1e6}
     switch_n, switch_fingers = cmfb_switch(cmfb_ff[1], rows)
-    predicted = predict(devices, counts, corners, loads, rows)
-    gains = {}
     return {"stage": stage, "loads": loads, "rows": rows, "devices": devices, "counts": counts,
             "currents": currents, "gm_required": gm, "capped": capped,
             "gm_design_ms": GM_ID_INPUT * tail / 2 * 1e3,
-            "cmfb_switch": {"w_n": switch_n, "w_p": 2 * switch_n, "l": SWITCH_L, "fingers": switch_fingers}, "input_ff": input_ff,
-            "cmfb_ff": cmfb_ff, "predicted": predicted, "vbnc_v": vbnc, "vsg_pc_v": vsg_pc, **gains}
+            "cmfb_switch": {"w_n": switch_n, "w_p": 2 * switch_n, "l": SWITCH_L, "fingers": switch_fingers},
+            "input_ff": input_ff, "cmfb_ff": cmfb_ff, "predicted": predict(devices, counts, corners),
+            "vbnc_v": vbnc, "vsg_pc_v": vsg_pc}
 
 
 def cmfb_switch(switched_ff, rows, corner_name="slow_cold"):
@@ -227,7 +229,7 @@ def diode_width(kind, vgs, corner):
     return max(0.15, round(math.ceil(width / 0.005) * 0.005, 3))
 
 
-def predict(devices, counts, corners, loads, rows):
+def predict(devices, counts, corners):
     """Small-signal gain, gm and noise factor at every corner from the gm/ID tables."""
     out = {}
     tail = counts["tail_units"] * IBIAS_A
@@ -337,7 +339,7 @@ def render(results, switches, top_ron, bottom_ron):
                       *(f"predicted_{key} = {value:.4g}" for key, value in p.items()),
                       ""]
     lines += ["[switch]",
-              f"corner = \"slow_cold\"",
+              "corner = \"slow_cold\"",
               f"tau_ns = {SWITCH_TAU_S * 1e9:g}",
               f"top_nmos_ron_ohm_um = {top_ron:.1f}  # per um of width at the summing-node common mode",
               f"bottom_tg_ron_ohm_um = {bottom_ron:.1f}  # per um of nmos width (pmos twice), worst over the swing",

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 K_BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3  # long-channel thermal noise factor
 PROBES = {"gm1": "@n.xdut.xm1.nsg13_lv_pmos[gm]", "gm3": "@n.xdut.xm3.nsg13_lv_nmos[gm]",
-          "gm9": "@n.xdut.xm9.nsg13_lv_pmos[gm]", "id1": "@n.xdut.xm1.nsg13_lv_pmos[ids]"}
+          "gm3c": "@n.xdut.xm3c.nsg13_lv_nmos[gm]", "gm9": "@n.xdut.xm9.nsg13_lv_pmos[gm]",
+          "id1": "@n.xdut.xm1.nsg13_lv_pmos[ids]"}
 
 
 def figures(text):
@@ -71,11 +72,12 @@ def test_input_pair_gm_against_hand(measured, sizes):
 
 
 def test_integrated_noise_against_hand(measured, sizes):
-    # 2 kT gamma (1 + gm3/gm1 + gm9/gm1) / (beta CL) with the sizing code's beta and load.
+    # 2 kT gamma (1 + (gm3 + gm3c)/gm1 + gm9/gm1) / (beta CL) with the sizing code's beta and load.
     # The hand value leaves out the CMFB and bias noise and the loop's peaking, which add,
     # and the OTA's own output capacitance, which subtracts; the measured figure reads higher.
     ota = sizes["ota"]["ota1"]
-    excess = GAMMA * (1 + measured["gm3"] / measured["gm1"] + measured["gm9"] / measured["gm1"])
+    sinks = measured["gm3"] + measured["gm3c"]
+    excess = GAMMA * (1 + sinks / measured["gm1"] + measured["gm9"] / measured["gm1"])
     hand = 2 * K_BOLTZMANN * 300.15 * excess / (ota["beta_integrate"] * ota["load_integrate_ff"] * 1e-15)
     ratio = measured["noise_uv"] * 1e-6 / math.sqrt(hand)
     assert 1.0 <= ratio <= 1.5, ratio

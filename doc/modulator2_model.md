@@ -239,5 +239,5 @@ irr_db is exact with the right NTF and Vq, and it tolerates 3 % of NTF error. A 
 ## Open points and listed misses
 
 - The test of a coherent tone in known white noise against the 0.5 dB bound fails for two of its seeded records (1.9 dB low at 1024 points and 1.65 dB low at 8192). A single record of the 200 kHz band scatters by 0.6 and 0.2 of its mean. The two cases stay in tests/test_spectrum.py as expected failures. The bias is tested on averages over many records instead, and the floor estimate alone on three records at 8192 points, where it holds 0.5 dB.
-- The OTA noise factor of 1.0 and the comparator input of 10 fF are assumptions of the budget, and the OTA and comparator issues must meet them.
+- The OTA noise factor of 1.0 and the comparator input of 10 fF are assumptions of the budget, and the OTA and comparator issues must meet them. The extracted integrator OTAs measured 1.5 (x1) and 1.1 (x2) in the signoff run of commit 4e29f00, which puts the in-band noise at -62.1 dBFS at slow_hot instead of -63 dBFS (doc/ota.md, Feedback to the model). The units were not enlarged, because the OTA current to drive them is not in the budget.
 - The x2 peak is 0.491 V at 1.08 V, 2 % under the 0.5 V requirement.

@@ -79,6 +79,10 @@ All figures below come from `make test` at commit 18c8942 on 2026-12-20 (`signof
 |---|---|---|---|---|
 | cap_array | 86.1 x 75.18 | 6473 | 63 devices, 7 ports | 816.4 fF |
 | switch_pair | 8.84 x 9.67 | 85.5 | 8 devices, 8 ports | 6.85 fF |
+| diff_pair | 21.02 x 8.18 inside the ring | 171.9 | 4 devices, 7 ports | 21.5 fF |
+| current_mirror | 16.04 x 6.45 inside the ring | 103.5 | 5 devices, 5 ports | 9.32 fF |
+
+The diff_pair and current_mirror rows come from the CI run of `make test` on commit 4e29f00 (`signoff run signoff/primitives.toml`, SIGNOFF PASS). The switch_pair now carries a p+ substrate tie under its VSS rail, which leaves its area (85.48 um2) and wiring (6.85 fF) unchanged in that run.
 
 The charge ratio of CF to CR against 17/12 (bench `benches/cap_ratio.sp`, top plates held at 0 V, each bottom plate stepped by VDD in turn):
 
