@@ -55,6 +55,13 @@ class Primitive:
         if value < minimum - 1e-9:
             self.fail(name, f"{value} um is below {minimum} um ({rule})")
 
+    def finger(self, name, width):
+        """One finger of the width field name: on grid, with room for a contact across it."""
+        if abs(tech.snap(width) - width) > 1e-9:
+            self.fail(name, f"{width:g} um per finger is off the {tech.GRID} um grid")
+        if width < tech.RING_MIN_WIDTH - 1e-9:
+            self.fail(name, f"{width:g} um per finger is below {tech.RING_MIN_WIDTH} um (Cnt.a + 2 Cnt.c)")
+
     def count(self, *names, minimum=1):
         for name in names:
             value = getattr(self, name)

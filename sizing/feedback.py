@@ -25,8 +25,8 @@ class FeedbackError(ValueError):
     pass
 
 
-def read_values(path=VALUES):
-    """Figures of a signoff run as {(row, corner): value}; mismatch samples are left out."""
+def read_rows(path=VALUES):
+    """Rows of a signoff run's values.csv below its header."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
@@ -34,8 +34,13 @@ def read_values(path=VALUES):
         raise FeedbackError(f"{path}: {error}") from error
     if not rows or rows[0] != HEADER:
         raise FeedbackError(f"{path}: header is not {','.join(HEADER)}")
+    return rows[1:]
+
+
+def read_values(path=VALUES):
+    """Figures of a signoff run as {(row, corner): value}; mismatch samples are left out."""
     values = {}
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in enumerate(read_rows(path), start=2):
         if len(row) != len(HEADER):
             raise FeedbackError(f"{path}:{number}: {len(row)} fields")
         name, where, value = row[0], row[1], row[2]

@@ -153,4 +153,4 @@ def test_datasheet_garbled_header_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("a,b\n")
     with pytest.raises(FeedbackError):
-        datasheet().read_all(path)
+        datasheet().read_rows(path)

@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,26 +10,14 @@ from ancil import tech
 from ancil.core import FieldError
 from ancil.examples import SWITCH_PAIR
 from ancil.primitives import SwitchPair
+from test_diff_pair import devices
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = dict(name="tg", w_n=2.0, w_p=4.0, l=0.13, fingers=2, dummies=1)
-DEVICE = re.compile(
-    r"^(XM\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)$")
 
 
 def make(**changes):
     return SwitchPair(**{**GOOD, **changes})
-
-
-def devices(text):
-    found = {}
-    for line in text.splitlines():
-        if line.startswith("XM"):
-            match = DEVICE.match(line)
-            assert match, f"unparsed device line: {line}"
-            name, drain, gate, source, bulk, model, w, l, ng = match.groups()
-            found[name] = dict(pins=(drain, gate, source, bulk), model=model, w=float(w), l=float(l), ng=int(ng))
-    return found
 
 
 # VALIDATION

@@ -2,8 +2,7 @@ from dataclasses import dataclass
 
 from ancil import tech
 from ancil.core import Primitive, subckt
-from ancil.primitives.diff_pair import KINDS, SUPPLY, MosRow, split_row
-from ancil.primitives.switch_pair import FINGER_MIN
+from ancil.primitives.diff_pair import KINDS, SUPPLY, MosRow, device_line, split_row
 
 RULES = tech.RULES
 
@@ -54,11 +53,7 @@ class CurrentMirror(Primitive):
         self.count("fingers", "dummies")
         self.on_grid("w", "l")
         self.at_least("l", RULES["Gat.a"], "Gat.a")
-        finger = self.w / self.fingers
-        if abs(tech.snap(finger) - finger) > 1e-9:
-            self.fail("w", f"{finger:g} um per finger is off the {tech.GRID} um grid")
-        if finger < FINGER_MIN - 1e-9:
-            self.fail("w", f"{finger:g} um per finger is below {FINGER_MIN} um (Cnt.a + 2 Cnt.c)")
+        self.finger("w", self.w / self.fingers)
 
     @property
     def drains(self):
@@ -88,8 +83,7 @@ class CurrentMirror(Primitive):
         return subckt(self.name, self.ports, body)
 
     def _device(self, name, drain, gate, source, bulk, width, gates):
-        return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{self.kind} "
-                f"w={tech.snap(width):g}u l={self.l:g}u ng={gates}")
+        return device_line(name, drain, gate, source, bulk, self.kind, width, self.l, gates)
 
     # LAYOUT
     def row(self):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from ancil import tech
 from ancil.core import Primitive, box, label, subckt
 from ancil.primitives.switch_pair import (
-    BAR, COLUMN, CONTACT, CONTACT_PITCH, FINGER_MIN, GATE_LINE, ISLAND_GAP, PAD, RAIL, RAIL_SPACE, SD_INNER,
+    BAR, COLUMN, CONTACT, CONTACT_PITCH, GATE_LINE, ISLAND_GAP, PAD, RAIL, RAIL_SPACE, SD_INNER,
     SD_OUTER, TAP,
 )
 
@@ -362,6 +362,11 @@ class MosRow:
 
 
 # PRIMITIVE
+def device_line(name, drain, gate, source, bulk, kind, width, l, gates):
+    """One sg13_lv device of a row as a SPICE instance line."""
+    return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={tech.snap(width):g}u l={l:g}u ng={gates}"
+
+
 @dataclass(frozen=True, kw_only=True)
 class DiffPair(Primitive):
     kind: str                # "nmos" or "pmos"
@@ -384,11 +389,7 @@ class DiffPair(Primitive):
             self.fail("fingers", f"must be even for the ABBA order, got {self.fingers}")
         self.on_grid("w", "l")
         self.at_least("l", RULES["Gat.a"], "Gat.a")
-        finger = self.w / self.fingers
-        if abs(tech.snap(finger) - finger) > 1e-9:
-            self.fail("w", f"{finger:g} um per finger is off the {tech.GRID} um grid")
-        if finger < FINGER_MIN - 1e-9:
-            self.fail("w", f"{finger:g} um per finger is below {FINGER_MIN} um (Cnt.a + 2 Cnt.c)")
+        self.finger("w", self.w / self.fingers)
 
     @property
     def ports(self):
@@ -418,8 +419,7 @@ class DiffPair(Primitive):
         return subckt(self.name, self.ports, body)
 
     def _device(self, name, drain, gate, source, bulk, width, gates):
-        return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{self.kind} "
-                f"w={tech.snap(width):g}u l={self.l:g}u ng={gates}")
+        return device_line(name, drain, gate, source, bulk, self.kind, width, self.l, gates)
 
     # LAYOUT
     def row(self):

@@ -10,7 +10,6 @@ CONTACT = RULES["Cnt.a"]
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
 SD_INNER = tech.snap(2 * RULES["Cnt.f"] + CONTACT)             # diffusion between two gates
 SD_OUTER = tech.snap(RULES["Cnt.f"] + CONTACT + RULES["Cnt.c"])  # diffusion beyond the last gate
-FINGER_MIN = tech.RING_MIN_WIDTH                                # one contact across the finger
 COLUMN = 0.22            # Metal1 over a contact column, wide enough to hold a Via1
 PAD = tech.snap(CONTACT + 2 * RULES["Cnt.d"])                   # gate strap poly height
 GATE_LINE = 0.26         # CK and CKB Metal1 lines
@@ -53,11 +52,7 @@ class SwitchPair(Primitive):
         self.on_grid("w_n", "w_p", "l")
         self.at_least("l", RULES["Gat.a"], "Gat.a")
         for name in ("w_n", "w_p"):
-            finger = getattr(self, name) / self.fingers
-            if abs(tech.snap(finger) - finger) > 1e-9:
-                self.fail(name, f"{finger:g} um per finger is off the {tech.GRID} um grid")
-            if finger < FINGER_MIN - 1e-9:
-                self.fail(name, f"{finger:g} um per finger is below {FINGER_MIN} um (Cnt.a + 2 Cnt.c)")
+            self.finger(name, getattr(self, name) / self.fingers)
 
     @property
     def ports(self):

@@ -6,8 +6,9 @@
 import math
 import string
 import sys
-import tomllib
 from pathlib import Path
+
+import schematic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 TEMPLATES = ROOT / "benches" / "ota"
@@ -36,10 +37,9 @@ class BenchError(ValueError):
 
 def load(path):
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from error
+        return schematic.load(path)
+    except schematic.SchematicError as error:
+        raise BenchError(str(error)) from error
 
 
 def pulse(start, high):

@@ -10,21 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sizing.feedback import FeedbackError, HEADER, VALUES  # noqa: E402
+from sizing.feedback import FeedbackError, HEADER, VALUES, read_rows  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
-
-
-def read_all(path):
-    import csv
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise FeedbackError(f"{path}: {error}") from error
-    if not rows or rows[0] != HEADER:
-        raise FeedbackError(f"{path}: header is not {','.join(HEADER)}")
-    return rows[1:]
 
 
 def limits(config=ROOT / "signoff" / "cells.toml"):
@@ -68,7 +56,7 @@ def table(rows, specs, ota):
 
 def main(argv):
     path = Path(argv[0]) if argv else VALUES
-    rows = read_all(path)
+    rows = read_rows(path)
     specs = limits()
     for ota in ("ota1", "ota2"):
         print(f"### {ota}\n")
