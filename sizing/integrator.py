@@ -29,7 +29,7 @@ REJECTION_BOTH_DB = 52.0
 
 # PARASITICS ASSUMED UNTIL THE BLOCK IS EXTRACTED
 SUMMING_PARASITIC_FF = 40.0   # switch junctions and wiring on each summing node
-OUTPUT_PARASITIC_FF = 140.0   # the OTA's own drains (about 106 fF in the ac deck at tt) and 30 fF of wiring
+OUTPUT_PARASITIC_FF = 140.0   # the OTA's own drains (106 fF at tt, outputs driven, earlier sizing) and wiring
 
 # CMFB CAPACITORS, in units of the x2 capacitor
 CMFB_SENSE_UNITS = 2
@@ -37,9 +37,8 @@ CMFB_SWITCHED_UNITS = 4
 
 # OTHER BUDGETS
 OFFSET_MAX_V = 5e-3       # input offset; at beta near 0.2 it moves a state by 25 mV of its 0.5 V
-CMFB_SETTLE_S = 300e-9    # within the 1 us wake-up, after the 500 ns bias start
+CMFB_SETTLE_S = 300e-9    # from PD release, leaving 200 ns of the bias block's 500 ns start
 CURRENT_BUDGET_A = {"x1": 300e-6, "x2": 200e-6}
-PHASE_NAMES = ("sample", "integrate")
 
 
 class SizingError(ValueError):

@@ -27,7 +27,7 @@ RISE_AT = 0.4             # phase rise after its half-period boundary
 HIGH = 14.6               # phase high time, edges excluded
 RESET_CYCLES = 6
 LONG = 60.0               # the long phase that gives each final value, over 20 time constants
-CM_ERROR_V = 0.01         # CMFB settled within this of VCMO
+CM_ERROR_V = 0.01         # common mode settled within this of its final level
 CMFB_RELEASE = 40.0
 
 
