@@ -197,7 +197,7 @@ def write_csv(path, title, key, columns):
 
 
 def read_csv(path, key, names, rows):
-    """A cache file that cannot be read is an error, so a broken cache is seen and deleted by hand."""
+    """A cache file that cannot be read is an error, so a broken cache is seen and must be deleted."""
     def fail(reason):
         raise CacheError(f"{path}: {reason}, delete the file to run again")
 

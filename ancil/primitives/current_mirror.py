@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ancil import tech
 from ancil.core import Primitive, subckt
-from ancil.primitives.diff_pair import KINDS, SUPPLY, MosRow, device_line, split_row
+from ancil.primitives.diff_pair import KINDS, SUPPLY, MosRow, device_line, dummy_lines, split_row
 
 RULES = tech.RULES
 
@@ -76,14 +76,10 @@ class CurrentMirror(Primitive):
         body = []
         for k, units in enumerate(self.ratio):
             drain = f"D{k}" if f"D{k}" in self.drains else "G"
-            body.append(self._device(f"XM{k}", drain, "G", "S", bulk, self.w * units, self.fingers * units))
-        finger = tech.snap(self.w / self.fingers)
-        for side in ("L", "R"):
-            body.append(self._device(f"XMD_{side}", bulk, bulk, bulk, bulk, finger * self.dummies, self.dummies))
+            body.append(device_line(f"XM{k}", drain, "G", "S", bulk, self.kind, self.w * units, self.l,
+                                    self.fingers * units))
+        body += dummy_lines(self.kind, tech.snap(self.w / self.fingers), self.l, self.dummies)
         return subckt(self.name, self.ports, body)
-
-    def _device(self, name, drain, gate, source, bulk, width, gates):
-        return device_line(name, drain, gate, source, bulk, self.kind, width, self.l, gates)
 
     # LAYOUT
     def row(self):

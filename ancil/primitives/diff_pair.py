@@ -367,6 +367,13 @@ def device_line(name, drain, gate, source, bulk, kind, width, l, gates):
     return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={tech.snap(width):g}u l={l:g}u ng={gates}"
 
 
+def dummy_lines(kind, finger, l, dummies):
+    """The end dummies of a row, every terminal on the row's supply."""
+    bulk = SUPPLY[kind]
+    return [device_line(f"XMD_{side}", bulk, bulk, bulk, bulk, kind, finger * dummies, l, dummies)
+            for side in ("L", "R")]
+
+
 @dataclass(frozen=True, kw_only=True)
 class DiffPair(Primitive):
     kind: str                # "nmos" or "pmos"
@@ -410,16 +417,10 @@ class DiffPair(Primitive):
     # SCHEMATIC
     def spice(self):
         bulk = SUPPLY[self.kind]
-        finger = tech.snap(self.w / self.fingers)
-        body = []
-        for device, (drain, source, gate) in self.nets().items():
-            body.append(self._device(f"XM{device}", drain, gate, source, bulk, self.w, self.fingers))
-        for side in ("L", "R"):
-            body.append(self._device(f"XMD_{side}", bulk, bulk, bulk, bulk, finger * self.dummies, self.dummies))
+        body = [device_line(f"XM{device}", drain, gate, source, bulk, self.kind, self.w, self.l, self.fingers)
+                for device, (drain, source, gate) in self.nets().items()]
+        body += dummy_lines(self.kind, tech.snap(self.w / self.fingers), self.l, self.dummies)
         return subckt(self.name, self.ports, body)
-
-    def _device(self, name, drain, gate, source, bulk, width, gates):
-        return device_line(name, drain, gate, source, bulk, self.kind, width, self.l, gates)
 
     # LAYOUT
     def row(self):
