@@ -144,3 +144,37 @@ def subckt(name, ports, body):
     lines += body
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+# TAP RINGS
+TAP_CONTACT_PITCH = round(tech.RULES["Cnt.a"] + tech.RULES["Cnt.b"] + 0.02, 3)
+
+
+def frame(cell, name, x1, y1, x2, y2, width):
+    """Closed rectangular frame of the given width, outer corners in um."""
+    box(cell, name, x1, y1, x2, y1 + width)
+    box(cell, name, x1, y2 - width, x2, y2)
+    box(cell, name, x1, y1 + width, x1 + width, y2 - width)
+    box(cell, name, x2 - width, y1 + width, x2, y2 - width)
+
+
+def contact_row(start, stop):
+    """Left (or lower) edges of tap contacts spread evenly over start..stop, um."""
+    size = tech.RULES["Cnt.a"]
+    n = int((stop - start - size) // TAP_CONTACT_PITCH) + 1
+    used = (n - 1) * TAP_CONTACT_PITCH + size
+    first = tech.snap(start + (stop - start - used) / 2)
+    return [tech.snap(first + i * TAP_CONTACT_PITCH) for i in range(n)]
+
+
+def frame_contacts(cell, x1, y1, x2, y2, width):
+    """Contacts centred across a tap frame: full rows along bottom and top, columns along the sides between them."""
+    size = tech.RULES["Cnt.a"]
+    offset = (width - size) / 2
+    space = TAP_CONTACT_PITCH - size
+    for x in contact_row(x1 + offset, x2 - offset):
+        for y in (y1 + offset, y2 - offset - size):
+            box(cell, "Cont", x, tech.snap(y), x + size, tech.snap(y) + size)
+    for y in contact_row(y1 + width + space, y2 - width - space):
+        for x in (x1 + offset, x2 - offset - size):
+            box(cell, "Cont", tech.snap(x), y, tech.snap(x) + size, y + size)

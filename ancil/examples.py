@@ -1,6 +1,6 @@
 """The example instances signed off in signoff/primitives.toml."""
 
-from ancil.primitives import CapArray, CurrentMirror, DiffPair, Ringed, SwitchPair
+from ancil.primitives import Buried, CapArray, CurrentMirror, DiffPair, NpnPair, Ringed, SwitchPair
 
 # F branch (CF) against its reference (CR) in 17:12 units, with a third capacitor
 CAP_ARRAY = Ringed(
@@ -32,4 +32,20 @@ CURRENT_MIRROR = Ringed(
                           diode=True),
 )
 
-EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR]
+# the delta-VBE pair of the brown-out monitor, 1:8 in a 3 x 3 common centroid
+NPN_PAIR = Ringed(
+    name="npn_pair",
+    content=Buried(name="npn_pair_buried", content=NpnPair(name="npn_pair_core", n=8)),
+)
+
+# a bias mirror kept apart from substrate noise by a buried ring
+BURIED_RING = Ringed(
+    name="buried_ring",
+    content=Buried(
+        name="buried_ring_guard",
+        content=CurrentMirror(name="buried_ring_core", kind="nmos", w=2.0, l=1.0, fingers=1, ratio=(1, 2, 2),
+                              diode=True),
+    ),
+)
+
+EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR, NPN_PAIR, BURIED_RING]

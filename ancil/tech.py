@@ -32,6 +32,13 @@ RULES = {
     "NW.c": 0.31,    # min NWell enclosure of P+Activ
     "NW.e": 0.24,    # min NWell enclosure of NWell tie
     "NW.f": 0.24,    # min NWell space to substrate tie
+    # 5.3 nBuLay
+    "NBL.a": 1.00,   # min nBuLay width
+    "NBL.b": 1.50,   # min nBuLay space or notch (same net)
+    "NBL.c": 3.20,   # min PWell width between nBuLay regions (different net)
+    "NBL.d": 2.20,   # min PWell width between nBuLay and NWell (different net)
+    "NBL.e": 1.00,   # min nBuLay space to unrelated N+Activ
+    "NBL.f": 0.50,   # min nBuLay space to unrelated P+Activ
     # 5.14 Cont
     "Cnt.a": 0.16,   # Cont width
     "Cnt.b": 0.18,   # min Cont space
@@ -72,8 +79,16 @@ RULES = {
     "MIM.d": 0.36,   # min MIM enclosure of TopVia1
     "MIM.e": 0.60,   # min TopMetal1 space to MIM
     "MIM.g": 5625.0, # max MIM area per device, um2
+    # npn13G2 substrate tie and spacing (npnG2)
+    "npnG2.c": 0.20,    # pSD enclosure of Activ inside the npn substrate tie
+    "npnG2.d": 1.21,    # min unrelated NWell, nBuLay and N+Activ space to TRANS
+    "npnG2.e": 0.27,    # min unrelated Cont space to TRANS
+    # isolated nmos (nmosi)
+    "nmosi.d": 0.62,    # min NWell AND nBuLay width of an unbroken ring
     # 7.2 latch-up
     "LU.b": 20.0,    # max space from N+Activ in PWell to a substrate tie
+    "LU.d": 6.0,     # max extension of NWell tie Activ beyond Cont
+    "LU.d1": 6.0,    # max extension of substrate tie Activ beyond Cont
 }
 
 # Guard ring width: one contact row with its Activ enclosure on both sides (Cnt.a + 2 Cnt.c).
@@ -148,3 +163,38 @@ def snap(value):
 def dbu(value):
     """A length in um as integer database units, on grid."""
     return int(round(snap(value) / DBU))
+
+
+# KIT DEVICES
+DEVICE_LIBRARY = "SG13_dev"
+
+
+def device_library(kit=KIT):
+    """The kit's SG13_dev PCell library; outside KLayout it is loaded from the kit's Python folder."""
+    import importlib
+    import sys
+
+    import klayout.db as kdb
+
+    library = kdb.Library.library_by_name(DEVICE_LIBRARY)
+    if library is None:
+        python = klayout_path(kit) / "python"
+        for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+            if str(folder) not in sys.path:
+                sys.path.append(str(folder))
+        try:
+            importlib.import_module("sg13g2_pycell_lib")     # registers the library
+        except ImportError as error:
+            raise KitError(f"the kit's PCell library {DEVICE_LIBRARY} cannot be loaded: {error}") from None
+        library = kdb.Library.library_by_name(DEVICE_LIBRARY)
+    if library is None:
+        raise KitError(f"the kit's PCell library {DEVICE_LIBRARY} is not registered")
+    return library
+
+
+def device_cell(layout, name, parameters, kit=KIT):
+    """A kit PCell variant in layout, by PCell name and parameters."""
+    library = device_library(kit)
+    if library.layout().pcell_declaration(name) is None:
+        raise KitError(f"the kit's {DEVICE_LIBRARY} library has no PCell {name}")
+    return layout.create_cell(name, DEVICE_LIBRARY, parameters)

@@ -16,6 +16,8 @@ from ancil import tech  # noqa: E402
 KINDS = ("substrate", "buried")
 KEYS = ("cell", "gds", "kind", "net")
 SUBSTRATE_NET = "VSS"    # net of the ring every listed cell lies in
+BURIED_NET = "VDD"       # net of the ring every npn13G2 lies in
+SIDES = ("bottom", "top", "left", "right")
 CONTENT_LAYERS = ("Activ", "GatPoly", "MIM")
 MEASURE_LIMIT = 3.0     # widths above this are reported as "at least", um
 
@@ -95,13 +97,24 @@ def read_list(path):
     return found
 
 
-def with_device_rules(listed):
-    """Every listed cell also needs a substrate ring tied to VSS."""
+def with_device_rules(listed, load):
+    """Listed requirements and those the device rules add: a substrate ring for every listed cell,
+    a buried ring for every listed cell that holds an npn13G2."""
     required = list(listed)
     for cell, gds in dict.fromkeys((r.cell, r.gds) for r in listed):
         if Requirement(cell, gds, "substrate", SUBSTRATE_NET) not in listed:
             required.append(Requirement(cell, gds, "substrate", SUBSTRATE_NET,
                                         f"every listed cell lies in a substrate ring to {SUBSTRATE_NET}"))
+        if Requirement(cell, gds, "buried", BURIED_NET) in listed:
+            continue
+        try:
+            count = npn_region(load(gds, cell)).count()
+        except CellError:
+            continue    # already fails on its own line
+        except Exception:
+            count = None    # judged below, where the same failure prints its own line
+        if count != 0:
+            required.append(Requirement(cell, gds, "buried", BURIED_NET, "every npn13G2 lies in a buried ring"))
     return required
 
 
@@ -136,14 +149,15 @@ class Flat:
         self.dbu = layout.dbu
         self._regions = {}
 
-    def region(self, name, purpose="drawing"):
-        key = (name, purpose)
+    def region(self, name, purpose="drawing", merged=True):
+        key = (name, purpose, merged)
         if key not in self._regions:
             index = self.layout.find_layer(*tech.layer(name, purpose))
             if index is None:
                 self._regions[key] = kdb.Region()
             else:
-                self._regions[key] = kdb.Region(self.cell.begin_shapes_rec(index)).merged()
+                region = kdb.Region(self.cell.begin_shapes_rec(index))
+                self._regions[key] = region.merged() if merged else region
         return self._regions[key]
 
     def texts(self, metal):
@@ -161,9 +175,12 @@ class Flat:
 
 
 # GEOMETRY
+def hull_of(polygon):
+    return kdb.Polygon(list(polygon.each_point_hull()))
+
+
 def holes(polygon):
-    hull = kdb.Polygon(list(polygon.each_point_hull()))
-    return kdb.Region(hull) - kdb.Region(polygon)
+    return kdb.Region(hull_of(polygon)) - kdb.Region(polygon)
 
 
 def encloses(polygon, content):
@@ -210,25 +227,128 @@ def net_labels(flat, net):
     return names
 
 
-# SUBSTRATE RING
-def p_tap(flat):
-    return (flat.region("Activ") & flat.region("pSD")).not_(flat.region("NWell")).merged()
+def width_text(flat, width):
+    if width is None:
+        return f"at least {MEASURE_LIMIT:.3f} um"
+    return f"{flat.um(width):.3f} um"
 
 
-def content_of(flat, tap, loops):
-    """Devices and metal to be guarded, without the tap and the metal of the nets on tap loops."""
-    layers = {}
-    ring_net = net_metal(flat, flat.region("Metal1").interacting(loops))
-    for name in CONTENT_LAYERS:
-        region = flat.region(name)
-        layers[name] = region.not_(tap) if name == "Activ" else region
-    for metal, _ in STACK:
-        layers[metal] = flat.region(metal).not_(ring_net[metal])
-    return {name: region for name, region in layers.items() if not region.is_empty()}
+# TAPS
+@dataclass(frozen=True)
+class Tap:
+    name: str           # "p+" or "n+"
+    within: str         # layer the tap Activ lies in
+    outside: str        # layer it stays out of
+    reach_rule: str     # latch-up rule: longest stretch of tap beyond a contact
+
+    @property
+    def made_of(self):
+        return f"Activ in {self.within}, outside {self.outside}"
+
+    def region(self, flat):
+        return (flat.region("Activ") & flat.region(self.within)).not_(flat.region(self.outside)).merged()
 
 
-def judge_loop(flat, loop, content_all, net):
-    """Problems of one closed tap loop that encloses the content, and its figures."""
+P_TAP = Tap("p+", "pSD", "NWell", "LU.d1")
+N_TAP = Tap("n+", "NWell", "pSD", "LU.d")
+
+
+def loops_of(tap):
+    return [polygon for polygon in tap.each() if polygon.holes()]
+
+
+# CONTACTS PER SIDE
+def side_bands(loop):
+    """{side: (band box, axis, start, stop)} of a rectangular loop, or None for any other shape.
+
+    A band runs between the hull edge and the hole's bounding box, limited along the side to the
+    hole, so a contact in a corner square belongs to no side. start and stop bound the stretch of
+    the side that its contacts must cover, which is the hull's whole extent.
+    """
+    hull = hull_of(loop)
+    if not hull.is_box() or loop.holes() != 1:
+        return None
+    outer = hull.bbox()
+    inner = kdb.Polygon(list(loop.each_point_hole(0))).bbox()
+    return {
+        "bottom": (kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom), "x", outer.left, outer.right),
+        "top": (kdb.Box(inner.left, inner.top, inner.right, outer.top), "x", outer.left, outer.right),
+        "left": (kdb.Box(outer.left, inner.bottom, inner.left, inner.top), "y", outer.bottom, outer.top),
+        "right": (kdb.Box(inner.right, inner.bottom, outer.right, inner.top), "y", outer.bottom, outer.top),
+    }
+
+
+def judge_sides(flat, loop, contacts, tap):
+    """Problems with the contacts along each side of a loop, and the count on each side.
+
+    Every point of a side must lie within the reach rule (LU.d1 for a substrate tie, LU.d for an
+    NWell tie) of one of the side's own contacts. Successive contacts may therefore be at most twice
+    the reach apart, edge to edge, and each end of the side at most the reach from its nearest one.
+    """
+    bands = side_bands(loop)
+    if bands is None:
+        return [f"contacts per side cannot be judged on a non-rectangular ring (the {tap.name} tap loop "
+                f"at {flat.where(loop.bbox())} is not a box with one hole)"], None
+
+    reach = int(round(tech.RULES[tap.reach_rule] / flat.dbu))
+    counts = {}
+    bare = []
+    overs = []  # (excess, side order, position, message)
+    for order, side in enumerate(SIDES):
+        band, axis, start, stop = bands[side]
+        spans = []
+        for polygon in contacts.inside(kdb.Region(band)).each():
+            b = polygon.bbox()
+            spans.append((b.left, b.right) if axis == "x" else (b.bottom, b.top))
+        counts[side] = len(spans)
+        if not spans:
+            bare.append(side)
+            continue
+
+        spans.sort()
+        ends = ("left", "right") if axis == "x" else ("lower", "upper")
+        where = f"{tap.name} tap ring's {side} side"
+        first = spans[0][0] - start
+        if first > reach:
+            overs.append((first - reach, order, start,
+                          f"{where}: its {ends[0]} end at {axis} = {flat.um(start):.3f} um lies "
+                          f"{flat.um(first):.3f} um from the nearest contact, more than {tap.reach_rule} = "
+                          f"{flat.um(reach):.3f} um"))
+        covered = spans[0][1]
+        for low, high in spans[1:]:
+            gap = low - covered
+            if gap > 2 * reach:
+                overs.append((gap - 2 * reach, order, covered,
+                              f"{where}: {flat.um(gap):.3f} um between contacts at {axis} = {flat.um(covered):.3f} "
+                              f"to {flat.um(low):.3f} um, more than 2 x {tap.reach_rule} = "
+                              f"{flat.um(2 * reach):.3f} um"))
+            covered = max(covered, high)
+        last = stop - covered
+        if last > reach:
+            overs.append((last - reach, order, stop,
+                          f"{where}: its {ends[1]} end at {axis} = {flat.um(stop):.3f} um lies "
+                          f"{flat.um(last):.3f} um from the nearest contact, more than {tap.reach_rule} = "
+                          f"{flat.um(reach):.3f} um"))
+
+    problems = []
+    if bare:
+        plural = "s" if len(bare) > 1 else ""
+        problems.append(f"no contacts on the {', '.join(bare)} side{plural} of the {tap.name} tap ring")
+    if overs:
+        overs.sort(key=lambda over: (-over[0], over[1], over[2]))
+        more = f" ({len(overs) - 1} more stretch(es) too far from a contact)" if len(overs) > 1 else ""
+        problems.append(overs[0][3] + more)
+    return problems, counts
+
+
+def sides_text(tap, counts):
+    return ("contacts per side {} ({}), every point of a side within {:.3f} um of one ({})".format(
+        "/".join(str(counts[side]) for side in SIDES), "/".join(SIDES), tech.RULES[tap.reach_rule], tap.reach_rule))
+
+
+# ONE LOOP
+def judge_loop(flat, loop, enclosed, net, tap):
+    """Problems of one closed tap loop that encloses what it must, and its figures."""
     rule = int(round(tech.RING_MIN_WIDTH / flat.dbu))
     limit = int(round(MEASURE_LIMIT / flat.dbu))
     problems = []
@@ -238,26 +358,28 @@ def judge_loop(flat, loop, content_all, net):
     width, spot = narrowest(loop_region, limit)
     figures["tap"] = width
     if width is not None and width < rule:
-        problems.append(f"p+ tap ring is {flat.um(width):.3f} um wide at {flat.where(spot)}, "
+        problems.append(f"{tap.name} tap ring is {flat.um(width):.3f} um wide at {flat.where(spot)}, "
                         f"below {tech.RING_MIN_WIDTH:.3f} um")
 
     metal = (flat.region("Metal1") & loop_region).merged()
-    closed = [polygon for polygon in metal.each() if polygon.holes() and encloses(polygon, content_all)]
+    closed = [polygon for polygon in metal.each() if polygon.holes() and encloses(polygon, enclosed)]
     if not closed:
-        problems.append("Metal1 over the p+ tap ring is open or missing")
+        problems.append(f"Metal1 over the {tap.name} tap ring is open or missing")
     elif loop_region.not_(metal).is_empty():
         figures["metal"] = figures["tap"]   # Metal1 covers all the tap, so a narrow tap is reported once
     else:
         width, spot = narrowest(metal, limit)
         figures["metal"] = width
         if width is not None and width < rule:
-            problems.append(f"Metal1 over the p+ tap ring is {flat.um(width):.3f} um wide at {flat.where(spot)}, "
-                            f"below {tech.RING_MIN_WIDTH:.3f} um")
+            problems.append(f"Metal1 over the {tap.name} tap ring is {flat.um(width):.3f} um wide at "
+                            f"{flat.where(spot)}, below {tech.RING_MIN_WIDTH:.3f} um")
 
     contacts = flat.region("Cont").inside(metal) if not metal.is_empty() else kdb.Region()
-    figures["contacts"] = contacts.count()
     if contacts.is_empty():
-        problems.append("no contacts join Metal1 to the p+ tap ring")
+        problems.append(f"no contacts join Metal1 to the {tap.name} tap ring")
+    else:
+        side_problems, figures["sides"] = judge_sides(flat, loop, contacts, tap)
+        problems += side_problems
 
     if not metal.is_empty():
         names = net_labels(flat, net_metal(flat, metal))
@@ -269,10 +391,54 @@ def judge_loop(flat, loop, content_all, net):
     return problems, figures
 
 
+def first_good(candidates, judge_one):
+    """(passed, figures or problems) over candidate loops, smallest first."""
+    judged = []
+    for loop in sorted(candidates, key=lambda p: (p.bbox().area(), p.bbox().left, p.bbox().bottom)):
+        problems, figures = judge_one(loop)
+        if not problems:
+            return True, figures
+        judged.append(problems)
+    more = f" ({len(judged) - 1} other enclosing loop(s) fail too)" if len(judged) > 1 else ""
+    return False, "; ".join(judged[0]) + more
+
+
+def no_loop(flat, tap, loops, head, named):
+    """Message for a cell in which no tap loop encloses what it must; named is {label: Region}."""
+    region = tap.region(flat)
+    if region.is_empty():
+        return f"{head}: no {tap.name} tap ({tap.made_of}) in the cell"
+    if not loops:
+        return f"{head}: the {tap.name} tap is open ({region.count()} piece(s), none closed)"
+    largest = max(loops, key=lambda p: p.bbox().area())
+    for name, part in named.items():
+        outside = part.not_(holes(largest))
+        if not outside.is_empty():
+            return f"{head}: {name} lies outside the largest tap loop at {flat.where(outside.bbox())}"
+    return f"{head}: undecided, no layer lies outside the largest tap loop"
+
+
+# SUBSTRATE RING
+def content_of(flat, tap, loops):
+    """Devices and metal of every net that a substrate ring must enclose.
+
+    Only the tap itself and the Metal1 lying over a tap loop are left out, so metal of the ring's
+    own net that runs over or beyond the ring counts as content outside it.
+    """
+    layers = {}
+    for name in CONTENT_LAYERS:
+        region = flat.region(name)
+        layers[name] = region.not_(tap) if name == "Activ" else region
+    for metal, _ in STACK:
+        region = flat.region(metal)
+        layers[metal] = region.not_(loops) if metal == "Metal1" else region
+    return {name: region for name, region in layers.items() if not region.is_empty()}
+
+
 def check_substrate(flat, net):
     """(passed, message) for a p+ substrate ring around everything else in the cell."""
-    tap = p_tap(flat)
-    loops = [polygon for polygon in tap.each() if polygon.holes()]
+    tap = P_TAP.region(flat)
+    loops = loops_of(tap)
     content = content_of(flat, tap, kdb.Region(loops))
     if not content:
         return False, "nothing inside the ring to guard: the cell has no devices or metal besides the ring"
@@ -282,82 +448,113 @@ def check_substrate(flat, net):
 
     candidates = [loop for loop in loops if encloses(loop, content_all)]
     if not candidates:
-        head = "no closed p+ tap ring encloses the content"
-        if tap.is_empty():
-            return False, f"{head}: no p+ tap (Activ in pSD, outside NWell) in the cell"
-        if not loops:
-            return False, f"{head}: the p+ tap is open ({tap.count()} piece(s), none closed)"
-        largest = max(loops, key=lambda p: p.bbox().area())
-        for name, region in content.items():
-            outside = region.not_(holes(largest))
-            if not outside.is_empty():
-                return False, f"{head}: {name} lies outside the largest tap loop at {flat.where(outside.bbox())}"
-        return False, f"{head}: undecided, no layer lies outside the largest tap loop"
+        return False, no_loop(flat, P_TAP, loops, "no closed p+ tap ring encloses the content", content)
 
-    judged = []
-    for loop in sorted(candidates, key=lambda p: (p.bbox().area(), p.bbox().left, p.bbox().bottom)):
-        problems, figures = judge_loop(flat, loop, content_all, net)
-        if not problems:
-            return True, ("closed, p+ tap {} and Metal1 {} at the narrowest, {} contacts, tied to {}".format(
-                width_text(flat, figures["tap"]), width_text(flat, figures["metal"]), figures["contacts"], net))
-        judged.append(problems)
-    more = f" ({len(judged) - 1} other enclosing loop(s) fail too)" if len(judged) > 1 else ""
-    return False, "; ".join(judged[0]) + more
+    passed, result = first_good(candidates, lambda loop: judge_loop(flat, loop, content_all, net, P_TAP))
+    if not passed:
+        return False, result
+    return True, "closed, p+ tap {} and Metal1 {} at the narrowest, {}, tied to {}".format(
+        width_text(flat, result["tap"]), width_text(flat, result["metal"]), sides_text(P_TAP, result["sides"]), net)
 
 
-def width_text(flat, width):
-    if width is None:
-        return f"at least {MEASURE_LIMIT:.3f} um"
-    return f"{flat.um(width):.3f} um"
-
-
-# DEVICE RULES
-def npn_count(flat):
+# BURIED RING
+def npn_region(flat):
+    """TRANS shapes of npn13G2 devices, one polygon per shape as drawn."""
     emitters = flat.region("EmWind") + flat.region("EmWiHV")
-    return flat.region("TRANS").interacting(emitters).count()
+    return flat.region("TRANS", merged=False).interacting(emitters)
 
 
-def judge(requirement, root):
-    """(passed, message) for one requirement."""
-    if requirement.kind == "buried":
-        return False, "kind 'buried' (n-well ring over nBuLay) is not implemented in this check"
-    flat = load_cell(requirement.gds, requirement.cell, root)
-    return check_substrate(flat, requirement.net)
+def judge_buried_layer(flat, loop, npn):
+    """Problems of the nBuLay under one n+ tap loop, and its narrowest width."""
+    limit = int(round(MEASURE_LIMIT / flat.dbu))
+    rule = tech.RULES["NBL.a"]
+    loop_region = kdb.Region(loop)
+    buried = flat.region("nBuLay")
+    under = buried.interacting(loop_region)
+    if under.is_empty():
+        return ["no nBuLay under the n+ tap ring"], None
+
+    problems = []
+    bare = loop_region.not_(buried)
+    if not bare.is_empty():
+        problems.append(f"n+ tap ring leaves the nBuLay at {flat.where(bare.bbox())}")
+    closed = [polygon for polygon in under.each() if polygon.holes() and encloses(polygon, npn)]
+    if not closed:
+        problems.append("nBuLay under the n+ tap ring is open (no nBuLay loop around the npn13G2)")
+        return problems, None
+    width, spot = narrowest(kdb.Region(closed), limit)
+    if width is not None and width < int(round(rule / flat.dbu)):
+        problems.append(f"nBuLay under the n+ tap ring is {flat.um(width):.3f} um wide at {flat.where(spot)}, "
+                        f"below NBL.a = {rule:.3f} um")
+    return problems, width
 
 
-def npn_lines(requirements, root):
-    lines = []
-    for cell, gds in dict.fromkeys((r.cell, r.gds) for r in requirements):
-        try:
-            flat = load_cell(gds, cell, root)
-            count = npn_count(flat)
-        except CellError:
-            continue    # already failed on its own line
-        except Exception as error:  # a crash must still print its line and fail
-            lines.append((False, f"FAIL {cell} (npn13G2 device rule): check could not run: "
-                                 f"{type(error).__name__}: {error}"))
-            continue
-        if count:
-            lines.append((False, f"FAIL {cell} (buried ring to VDD, device rule: every npn13G2 lies in a buried ring): "
-                                 f"{count} npn13G2 device(s) found, and the buried-ring check is not implemented"))
-    return lines
+def check_buried(flat, net):
+    """(passed, message) for an n+ ring over nBuLay around every npn13G2 in the cell."""
+    tap = N_TAP.region(flat)
+    loops = loops_of(tap)
+    npn = npn_region(flat)
+    count = npn.count()
+
+    candidates = [loop for loop in loops if encloses(loop, npn)]
+    if not candidates:
+        return False, no_loop(flat, N_TAP, loops, "no closed n+ tap ring encloses the npn13G2",
+                              {"npn13G2 (TRANS)": npn})
+
+    def judge_one(loop):
+        problems, figures = judge_loop(flat, loop, npn, net, N_TAP)
+        more, figures["nbl"] = judge_buried_layer(flat, loop, npn)
+        return problems + more, figures
+
+    passed, result = first_good(candidates, judge_one)
+    if not passed:
+        return False, result
+    return True, ("closed, encloses {} npn13G2, n+ tap {} and Metal1 {} at the narrowest, nBuLay loop {} at the "
+                  "narrowest, {}, tied to {}".format(
+                      count, width_text(flat, result["tap"]), width_text(flat, result["metal"]),
+                      width_text(flat, result["nbl"]), sides_text(N_TAP, result["sides"]), net))
 
 
 # MAIN
+def loader(root):
+    """load(gds, cell) that reads each cell once; a failure is raised again on every call."""
+    loaded = {}
+
+    def load(gds, cell):
+        if (gds, cell) not in loaded:
+            try:
+                loaded[gds, cell] = load_cell(gds, cell, root)
+            except Exception as error:
+                loaded[gds, cell] = error
+        found = loaded[gds, cell]
+        if isinstance(found, Exception):
+            raise found
+        return found
+    return load
+
+
+def judge(requirement, load):
+    """(passed, message) for one requirement."""
+    flat = load(requirement.gds, requirement.cell)
+    if requirement.kind == "buried":
+        return check_buried(flat, requirement.net)
+    return check_substrate(flat, requirement.net)
+
+
 def run(lists, root):
     listed = []
     for path in lists:
         listed += read_list(path)
+    load = loader(root)
     results = []
-    for requirement in with_device_rules(listed):
+    for requirement in with_device_rules(listed, load):
         try:
-            passed, message = judge(requirement, root)
+            passed, message = judge(requirement, load)
         except CellError as error:
             passed, message = False, str(error)
         except Exception as error:  # a crash must still print its line and fail
             passed, message = False, f"check could not run: {type(error).__name__}: {error}"
         results.append((passed, f"{'PASS' if passed else 'FAIL'} {requirement.title()}: {message}"))
-    results += npn_lines(listed, root)
     return results
 
 

@@ -6,7 +6,7 @@ import pytest
 from ancil import tech
 from ancil.core import FieldError
 from ancil.examples import CAP_ARRAY
-from ancil.primitives import CapArray, Ringed
+from ancil.primitives import CapArray
 from ancil.primitives.cap_array import SPARE
 
 GOOD = dict(name="caps", capacitors=(("CF", 17), ("CR", 12), ("C3", 6)), unit_w=6.0, unit_l=6.0, columns=5)

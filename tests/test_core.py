@@ -1,6 +1,3 @@
-import os
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 

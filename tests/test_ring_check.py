@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from tests.cases import ring_cases as cases
+from tests.cases import ring_mutants as mutants
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "ring_check.py"
@@ -17,6 +18,10 @@ spec.loader.exec_module(ring_check)
 
 TITLE = f"{cases.CELL} (substrate ring to VSS)"
 NO_RING = f"FAIL {TITLE}: no closed p+ tap ring encloses the content"
+BURIED = f"{cases.CELL} (buried ring to VDD)"
+NPN_RULE = f"{cases.CELL} (buried ring to VDD, device rule: every npn13G2 lies in a buried ring)"
+SUBSTRATE_RULE = f"{cases.CELL} (substrate ring to VSS, device rule: every listed cell lies in a substrate ring to VSS)"
+NO_BURIED = "no closed n+ tap ring encloses the npn13G2"
 
 
 def check(tmp_path, capsys, *entries):
@@ -34,7 +39,9 @@ def check_case(tmp_path, capsys, name):
 def test_good_ring_passes(tmp_path, capsys, name):
     code, lines = check_case(tmp_path, capsys, name)
     assert code == 0, lines
-    assert lines[0].startswith(f"PASS {TITLE}: closed, p+ tap 0.500 um and Metal1 0.500 um")
+    assert lines[0].startswith(f"PASS {TITLE}: closed, p+ tap 0.500 um and Metal1 0.500 um at the narrowest, "
+                               "contacts per side ")
+    assert "(bottom/top/left/right), every point of a side within 6.000 um of one (LU.d1), tied to VSS" in lines[0]
     assert lines[-1] == "ring_check: PASS, 1 of 1"
 
 
@@ -93,6 +100,13 @@ def test_one_good_ring_of_two_passes_in_either_order(tmp_path, capsys, name):
     assert "p+ tap 0.300 um" in lines[0]
 
 
+def test_metal_of_an_outer_ring_beyond_its_tap_is_content_of_the_inner(tmp_path, capsys):
+    code, lines = check_case(tmp_path, capsys, "double_outer_metal_beyond_tap")
+    assert code == 1
+    assert lines[0] == (f"FAIL {TITLE}: p+ tap ring is 0.295 um wide at (-1.300, -1.300; 5.960, -1.005) um, "
+                        "below 0.300 um")
+
+
 def test_two_narrow_rings_fail_on_the_inner(tmp_path, capsys):
     code, lines = check_case(tmp_path, capsys, "double_both_narrow")
     assert code == 1
@@ -148,29 +162,254 @@ def test_ring_tied_to_another_listed_net_fails_the_device_rule(tmp_path, capsys)
 
 
 # CONTENT OUTSIDE
-@pytest.mark.parametrize("name, layer", [("device_outside", "Activ"), ("metal2_across_ring", "Metal2")])
-def test_content_outside_the_ring_fails(tmp_path, capsys, name, layer):
+@pytest.mark.parametrize("name, layer, where", [
+    ("device_outside", "Activ", "(6.060, 1.000; 8.060, 2.000) um"),
+    ("metal2_across_ring", "Metal2", "(4.530, 2.000; 7.060, 2.400) um"),
+    ("vss_metal2_across_ring", "Metal2", "(4.530, 2.330; 6.030, 2.730) um"),
+    ("metal2_over_ring", "Metal2", "(0.080, 0.080; 1.430, 1.330) um"),
+    ("ring_shifted", "Activ", "(3.060, 2.330; 3.530, 3.330) um"),
+])
+def test_content_outside_the_ring_fails(tmp_path, capsys, name, layer, where):
     code, lines = check_case(tmp_path, capsys, name)
     assert code == 1
-    assert lines[0].startswith(f"{NO_RING}: {layer} lies outside the largest tap loop")
+    assert lines[0] == f"{NO_RING}: {layer} lies outside the largest tap loop at {where}"
 
 
-# DEVICE RULES AND KINDS
-def test_npn_without_buried_ring_fails(tmp_path, capsys):
-    code, lines = check_case(tmp_path, capsys, "npn_inside")
+# CONTACTS PER SIDE
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_side_without_contacts_fails(tmp_path, capsys, side):
+    code, lines = check_case(tmp_path, capsys, f"spaced_{side}_bare")
     assert code == 1
-    assert lines[0].startswith(f"PASS {TITLE}")
-    assert lines[1] == (f"FAIL {cases.CELL} (buried ring to VDD, device rule: every npn13G2 lies in a buried ring): "
-                        "1 npn13G2 device(s) found, and the buried-ring check is not implemented")
+    assert lines[0] == f"FAIL {TITLE}: no contacts on the {side} side of the p+ tap ring"
 
 
-def test_buried_kind_is_not_implemented_and_fails(tmp_path, capsys):
-    gds = cases.write_case("good", tmp_path)
-    code, lines = check(tmp_path, capsys, cases.entry(gds, kind="buried", net="VDD"))
+def test_evenly_contacted_ring_passes(tmp_path, capsys):
+    code, lines = check_case(tmp_path, capsys, "spaced_good")
+    assert code == 0, lines
+    assert "contacts per side 10/10/10/10 (bottom/top/left/right)" in lines[0]
+
+
+@pytest.mark.parametrize("name, counts", [("spaced_gap_at_rule", "3/10/10/10"), ("spaced_end_at_rule", "3/10/10/3")])
+def test_contacts_exactly_at_the_latch_up_rule_pass(tmp_path, capsys, name, counts):
+    code, lines = check_case(tmp_path, capsys, name)
+    assert code == 0, lines
+    assert f"contacts per side {counts} (bottom/top/left/right)" in lines[0]
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("spaced_gap_over_rule", "p+ tap ring's bottom side: 12.005 um between contacts at x = 0.760 to 12.765 um, "
+                             "more than 2 x LU.d1 = 12.000 um"),
+    ("spaced_start_over_rule", "p+ tap ring's bottom side: its left end at x = 0.000 um lies 6.005 um "
+                               "from the nearest contact, more than LU.d1 = 6.000 um"),
+    ("spaced_end_over_rule", "p+ tap ring's right side: its upper end at y = 30.000 um lies 6.005 um "
+                             "from the nearest contact, more than LU.d1 = 6.000 um"),
+])
+def test_contacts_one_grid_step_too_far_apart_fail(tmp_path, capsys, name, reason):
+    code, lines = check_case(tmp_path, capsys, name)
     assert code == 1
-    assert lines[0] == (f"FAIL {cases.CELL} (buried ring to VDD): "
-                        "kind 'buried' (n-well ring over nBuLay) is not implemented in this check")
-    assert lines[1].startswith(f"PASS {cases.CELL} (substrate ring to VSS, device rule: ")
+    assert lines[0] == f"FAIL {TITLE}: {reason}"
+
+
+@pytest.mark.parametrize("name, side", [("spaced_longer_gap_top", "top"), ("spaced_longer_gap_bottom", "bottom")])
+def test_longest_gap_is_reported_in_either_order(tmp_path, capsys, name, side):
+    code, lines = check_case(tmp_path, capsys, name)
+    assert code == 1
+    assert lines[0] == (f"FAIL {TITLE}: p+ tap ring's {side} side: 14.000 um between contacts at x = 0.760 to "
+                        "14.760 um, more than 2 x LU.d1 = 12.000 um (1 more stretch(es) too far from a contact)")
+
+
+@pytest.mark.parametrize("name", ["corner_notch", "two_holes"])
+def test_non_rectangular_ring_is_not_judged_and_fails(tmp_path, capsys, name):
+    code, lines = check_case(tmp_path, capsys, name)
+    assert code == 1
+    assert lines[0].startswith(f"FAIL {TITLE}: contacts per side cannot be judged on a non-rectangular ring "
+                               "(the p+ tap loop at ")
+
+
+# BURIED RING
+def check_buried(tmp_path, capsys, name, net="VDD"):
+    return check(tmp_path, capsys, cases.entry(cases.write_case(name, tmp_path), kind="buried", net=net))
+
+
+@pytest.mark.parametrize("name, figures", [
+    ("buried_good", "encloses 1 npn13G2, n+ tap 0.500 um and Metal1 0.500 um at the narrowest, "
+                    "nBuLay loop 1.500 um at the narrowest"),
+    ("buried_at_rule", "encloses 1 npn13G2, n+ tap 0.300 um and Metal1 0.300 um at the narrowest, "
+                       "nBuLay loop 1.000 um at the narrowest"),
+    ("buried_without_npn", "encloses 0 npn13G2, n+ tap 0.500 um and Metal1 0.500 um at the narrowest, "
+                           "nBuLay loop 1.500 um at the narrowest"),
+])
+def test_good_buried_ring_passes(tmp_path, capsys, name, figures):
+    code, lines = check_buried(tmp_path, capsys, name)
+    assert code == 0, lines
+    assert lines[0] == (f"PASS {BURIED}: closed, {figures}, contacts per side 7/7/7/7 (bottom/top/left/right), "
+                        "every point of a side within 6.000 um of one (LU.d), tied to VDD")
+    assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: closed")
+    assert lines[-1] == "ring_check: PASS, 2 of 2"
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("buried_tap_gap", f"{NO_BURIED}: the n+ tap is open (1 piece(s), none closed)"),
+    ("buried_metal_gap", "Metal1 over the n+ tap ring is open or missing"),
+    ("buried_nbl_gap", "n+ tap ring leaves the nBuLay at (3.800, 0.000; 4.200, 0.500) um; "
+                       "nBuLay under the n+ tap ring is open (no nBuLay loop around the npn13G2)"),
+    ("buried_tap_narrow", "n+ tap ring is 0.295 um wide at (0.000, 0.000; 8.000, 0.295) um, below 0.300 um"),
+    ("buried_nbl_narrow", "nBuLay under the n+ tap ring is 0.995 um wide at (-0.500, -0.495; 8.500, 0.500) um, "
+                          "below NBL.a = 1.000 um"),
+    ("buried_without_nbl", "no nBuLay under the n+ tap ring"),
+    ("buried_npn_outside", f"{NO_BURIED}: npn13G2 (TRANS) lies outside the largest tap loop at "
+                           "(8.800, 3.600; 10.800, 4.400) um"),
+    ("buried_missing", f"{NO_BURIED}: no n+ tap (Activ in NWell, outside pSD) in the cell"),
+    ("buried_unlabelled", "ring is not tied to VDD: no VDD label on its metal"),
+    ("buried_wrong_label", "ring is not tied to VDD: no VDD label on its metal (it carries VSS)"),
+    ("buried_second_label", "ring's metal also carries label(s) VSS"),
+    ("buried_left_bare", "no contacts on the left side of the n+ tap ring"),
+])
+def test_bad_buried_ring_fails(tmp_path, capsys, name, reason):
+    code, lines = check_buried(tmp_path, capsys, name)
+    assert code == 1
+    assert lines[0] == f"FAIL {BURIED}: {reason}"
+    assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: closed")
+    assert lines[-1] == "ring_check: FAIL, 1 of 2 failed"
+
+
+@pytest.mark.parametrize("name, where", [
+    ("buried_nbl_narrower_bottom", "(-0.500, -0.490; 8.500, 0.500)"),
+    ("buried_nbl_narrower_top", "(-0.500, 7.500; 8.500, 8.490)"),
+])
+def test_narrowest_nbl_side_is_reported_in_either_order(tmp_path, capsys, name, where):
+    code, lines = check_buried(tmp_path, capsys, name)
+    assert code == 1
+    assert lines[0] == (f"FAIL {BURIED}: nBuLay under the n+ tap ring is 0.990 um wide at {where} um, "
+                        "below NBL.a = 1.000 um")
+
+
+def test_buried_ring_tied_to_another_listed_net_fails_and_the_device_rule_passes(tmp_path, capsys):
+    code, lines = check_buried(tmp_path, capsys, "buried_good", net="AVDD")
+    assert code == 1
+    assert lines[0].startswith(f"FAIL {cases.CELL} (buried ring to AVDD): ring is not tied to AVDD")
+    assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: ")
+    assert lines[2].startswith(f"PASS {NPN_RULE}: closed, encloses 1 npn13G2")
+    assert lines[-1] == "ring_check: FAIL, 1 of 3 failed"
+
+
+# DEVICE RULES
+@pytest.mark.parametrize("name", ["npn_inside", "buried_missing"])
+def test_npn_without_buried_ring_fails_the_device_rule(tmp_path, capsys, name):
+    code, lines = check_case(tmp_path, capsys, name)
+    assert code == 1
+    assert lines[0].startswith(f"PASS {TITLE}: closed")
+    assert lines[1] == f"FAIL {NPN_RULE}: {NO_BURIED}: no n+ tap (Activ in NWell, outside pSD) in the cell"
+    assert lines[-1] == "ring_check: FAIL, 1 of 2 failed"
+
+
+def test_npn_in_a_buried_ring_passes_the_device_rule(tmp_path, capsys):
+    code, lines = check_case(tmp_path, capsys, "buried_good")
+    assert code == 0, lines
+    assert lines[0].startswith(f"PASS {TITLE}: closed")
+    assert lines[1].startswith(f"PASS {NPN_RULE}: closed, encloses 1 npn13G2")
+
+
+def test_buried_kind_is_judged_on_a_cell_without_one(tmp_path, capsys):
+    code, lines = check_buried(tmp_path, capsys, "good")
+    assert code == 1
+    assert lines[0] == f"FAIL {BURIED}: {NO_BURIED}: no n+ tap (Activ in NWell, outside pSD) in the cell"
+    assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: closed")
+
+
+# CRASHES
+def test_crash_in_a_check_is_a_failing_line(tmp_path, capsys, monkeypatch):
+    def broken(flat, net):
+        raise RuntimeError("planted")
+    monkeypatch.setattr(ring_check, "check_buried", broken)
+    code, lines = check_buried(tmp_path, capsys, "buried_good")
+    assert code == 1
+    assert lines[0] == f"FAIL {BURIED}: check could not run: RuntimeError: planted"
+    assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: closed")
+
+
+def test_crash_while_counting_npn_adds_a_failing_device_rule_line(tmp_path, capsys, monkeypatch):
+    def broken(flat):
+        raise RuntimeError("planted")
+    monkeypatch.setattr(ring_check, "npn_region", broken)
+    code, lines = check_case(tmp_path, capsys, "good")
+    assert code == 1
+    assert lines[0].startswith(f"PASS {TITLE}: closed")
+    assert lines[1] == f"FAIL {NPN_RULE}: check could not run: RuntimeError: planted"
+
+
+# EXAMPLES AND THEIR MUTANTS
+def check_example(tmp_path, capsys, layout, name):
+    gds = mutants.write(layout, tmp_path, name)
+    return check(tmp_path, capsys, cases.entry(gds.name, cell=name))
+
+
+@pytest.mark.parametrize("name", sorted(mutants.EXAMPLES))
+def test_example_passes(tmp_path, capsys, name):
+    layout, _ = mutants.example(name)
+    code, lines = check_example(tmp_path, capsys, layout, name)
+    assert code == 0, lines
+    assert lines[0].startswith(f"PASS {name} (substrate ring to VSS): closed, p+ tap 0.500 um and Metal1 0.500 um")
+
+
+def test_switch_pair_without_bottom_contacts_fails(tmp_path, capsys):
+    layout, _, removed = mutants.contacts_removed("switch_pair", "bottom")
+    assert removed == 24
+    code, lines = check_example(tmp_path, capsys, layout, "switch_pair")
+    assert code == 1
+    assert lines[0] == "FAIL switch_pair (substrate ring to VSS): no contacts on the bottom side of the p+ tap ring"
+
+
+def test_cap_array_without_right_contacts_fails(tmp_path, capsys):
+    layout, _, removed = mutants.contacts_removed("cap_array", "right")
+    assert removed == 207
+    code, lines = check_example(tmp_path, capsys, layout, "cap_array")
+    assert code == 1
+    assert lines[0] == "FAIL cap_array (substrate ring to VSS): no contacts on the right side of the p+ tap ring"
+
+
+def test_cap_array_ring_moved_left_leaves_its_own_net_outside_and_fails(tmp_path, capsys):
+    layout, _, _ = mutants.ring_moved("cap_array", -2.0)
+    code, lines = check_example(tmp_path, capsys, layout, "cap_array")
+    assert code == 1
+    assert lines[0].startswith("FAIL cap_array (substrate ring to VSS): no closed p+ tap ring encloses the content: "
+                               "Metal1 lies outside the largest tap loop")
+
+
+@pytest.mark.parametrize("name, npn", [("npn_pair", 9), ("buried_ring", 0)])
+def test_buried_examples_pass_both_rings(tmp_path, capsys, name, npn):
+    layout, _ = mutants.example(name)
+    gds = mutants.write(layout, tmp_path, name)
+    code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell=name, kind="buried", net="VDD"),
+                        cases.entry(gds.name, cell=name))
+    assert code == 0, lines
+    assert lines[0].startswith(f"PASS {name} (buried ring to VDD): closed, encloses {npn} npn13G2, n+ tap 0.500 um "
+                               "and Metal1 0.500 um at the narrowest, nBuLay loop 1.500 um at the narrowest")
+    assert lines[1].startswith(f"PASS {name} (substrate ring to VSS): closed")
+
+
+def test_npn_pair_without_nbulay_fails(tmp_path, capsys):
+    layout, _ = mutants.buried_layer_removed("npn_pair")
+    gds = mutants.write(layout, tmp_path, "npn_pair")
+    code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell="npn_pair", kind="buried", net="VDD"))
+    assert code == 1
+    assert lines[0] == "FAIL npn_pair (buried ring to VDD): no nBuLay under the n+ tap ring"
+
+
+def test_npn_pair_without_its_buried_ring_fails_the_device_rule(tmp_path, capsys):
+    layout, _ = mutants.buried_ring_deleted("npn_pair")
+    code, lines = check_example(tmp_path, capsys, layout, "npn_pair")
+    assert code == 1
+    assert lines[0].startswith("PASS npn_pair (substrate ring to VSS)")
+    assert lines[1].startswith("FAIL npn_pair (buried ring to VDD, device rule: every npn13G2 lies in a buried ring): "
+                               "no closed n+ tap ring encloses the npn13G2")
+
+
+def test_switch_pair_without_its_ring_fails_as_the_fault_expects(tmp_path, capsys):
+    layout, _ = mutants.ring_deleted("switch_pair")
+    code, lines = check_example(tmp_path, capsys, layout, "switch_pair")
+    assert code == 1
+    assert lines[0].startswith("FAIL switch_pair (substrate ring to VSS): no closed p+ tap ring encloses the content")
 
 
 # UNUSABLE GDS
@@ -178,6 +417,14 @@ def test_missing_gds_fails(tmp_path, capsys):
     code, lines = check(tmp_path, capsys, cases.entry("nowhere.gds"))
     assert code == 1
     assert lines[0] == f"FAIL {TITLE}: GDS nowhere.gds not found"
+
+
+def test_missing_gds_fails_every_line_of_a_buried_ring(tmp_path, capsys):
+    code, lines = check(tmp_path, capsys, cases.entry("nowhere.gds", kind="buried", net="VDD"))
+    assert code == 1
+    assert lines[:2] == [f"FAIL {BURIED}: GDS nowhere.gds not found",
+                         f"FAIL {SUBSTRATE_RULE}: GDS nowhere.gds not found"]
+    assert lines[-1] == "ring_check: FAIL, 2 of 2 failed"
 
 
 def test_unreadable_gds_fails(tmp_path, capsys):
@@ -253,12 +500,17 @@ def test_good_ring_list_passes(tmp_path, capsys):
 
 # PROJECT LIST AND COMMAND LINE
 def test_primitives_ring_list_names_both_examples():
+    # Names only: buried_ring.gds and npn_pair.gds are built once the NpnPair and BuriedRing primitives exist.
     listed = ring_check.read_list(ROOT / "signoff" / "rings.toml")
     assert {(r.cell, r.gds, r.kind, r.net) for r in listed} == {
         ("cap_array", "build/gds/cap_array.gds", "substrate", "VSS"),
         ("switch_pair", "build/gds/switch_pair.gds", "substrate", "VSS"),
         ("diff_pair", "build/gds/diff_pair.gds", "substrate", "VSS"),
         ("current_mirror", "build/gds/current_mirror.gds", "substrate", "VSS"),
+        ("buried_ring", "build/gds/buried_ring.gds", "buried", "VDD"),
+        ("buried_ring", "build/gds/buried_ring.gds", "substrate", "VSS"),
+        ("npn_pair", "build/gds/npn_pair.gds", "buried", "VDD"),
+        ("npn_pair", "build/gds/npn_pair.gds", "substrate", "VSS"),
     }
 
 
@@ -281,3 +533,4 @@ def test_check_without_the_kit_fails(tmp_path):
     assert run.returncode != 0
     assert "PDK_ROOT is not set" in run.stdout
     assert "PASS" not in run.stdout
+

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ancil import tech
-from ancil.core import Primitive, box, bbox_um, label, lift_labels, place, subckt
+from ancil.core import Primitive, box, bbox_um, frame_contacts, label, lift_labels, place, subckt
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -65,25 +65,7 @@ class SubstrateRing(Primitive):
             (x0 + ow - 2 * m - w, y0, x0 + ow, y0 + oh),
         ]:
             box(cell, "pSD", x1, y1, x2, y2)
-        self._contacts(cell, ax1, ay1, ax2, ay2)
-
-    def _contacts(self, cell, ax1, ay1, ax2, ay2):
-        size, space = tech.RULES["Cnt.a"], tech.RULES["Cnt.b"] + 0.02
-        pitch = size + space
-        offset = (self.width - size) / 2
-
-        def row(start, stop):
-            n = int((stop - start - size) // pitch) + 1
-            used = (n - 1) * pitch + size
-            first = tech.snap(start + (stop - start - used) / 2)
-            return [tech.snap(first + i * pitch) for i in range(n)]
-
-        for x in row(ax1 + offset, ax2 - offset):
-            for y in (ay1 + offset, ay2 - offset - size):
-                box(cell, "Cont", x, tech.snap(y), x + size, tech.snap(y) + size)
-        for y in row(ay1 + self.width + space, ay2 - self.width - space):
-            for x in (ax1 + offset, ax2 - offset - size):
-                box(cell, "Cont", tech.snap(x), y, tech.snap(x) + size, y + size)
+        frame_contacts(cell, ax1, ay1, ax2, ay2, w)
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -133,27 +115,36 @@ class Ringed(Primitive):
     def _strap_vss(self, top, ring):
         """Run the content's Metal1 VSS rails sideways into the ring."""
         import klayout.db as kdb
-        from ancil.lef import pin_geometry
 
         layout = top.layout()
-        rails = pin_geometry(top, ("VSS",))["VSS"].get("Metal1")
-        if rails is None:
-            self.fail("content", "VSS must be labelled on Metal1 so that it can be strapped to the ring")
-        content = kdb.Box()
-        for instance in top.each_inst():
-            if instance.cell.name == self.content.name:
-                content = instance.bbox()
-        step = tech.dbu(tech.GRID)
         inner_left = tech.dbu(ring.margin + ring.width)
         inner_right = tech.dbu(ring.outer[0]) - inner_left
+        step = tech.dbu(tech.GRID)
         index = layout.layer(*tech.layer("Metal1"))
-        strapped = False
-        for x_edge, x_ring in ((content.left, inner_left), (content.right, inner_right)):
-            strip = kdb.Region(kdb.Box(x_edge - step, content.bottom, x_edge + step, content.top))
-            for piece in (rails & strip).merged().each():
-                b = piece.bbox()
-                x1, x2 = sorted((x_ring, x_edge))
-                top.shapes(index).insert(kdb.Box(x1 - step, b.bottom, x2 + step, b.top))
-                strapped = True
-        if not strapped:
-            self.fail("content", "no Metal1 VSS rail reaches the left or right edge of the content")
+        for side, x_edge, b in edge_rails(self, top):
+            x_ring = inner_left if side == "left" else inner_right
+            x1, x2 = sorted((x_ring, x_edge))
+            top.shapes(index).insert(kdb.Box(x1 - step, b.bottom, x2 + step, b.top))
+
+
+def edge_rails(wrapper, top, net="VSS"):
+    """(side, x of the content edge, box) of each Metal1 rail of net that reaches the left or right edge of the content."""
+    import klayout.db as kdb
+    from ancil.lef import pin_geometry
+
+    rails = pin_geometry(top, (net,))[net].get("Metal1")
+    if rails is None:
+        wrapper.fail("content", f"{net} must be labelled on Metal1 so that it can be strapped to the ring")
+    content = kdb.Box()
+    for instance in top.each_inst():
+        if instance.cell.name == wrapper.content.name:
+            content = instance.bbox()
+    step = tech.dbu(tech.GRID)
+    found = []
+    for side, x_edge in (("left", content.left), ("right", content.right)):
+        strip = kdb.Region(kdb.Box(x_edge - step, content.bottom, x_edge + step, content.top))
+        for piece in (rails & strip).merged().each():
+            found.append((side, x_edge, piece.bbox()))
+    if not found:
+        wrapper.fail("content", f"no Metal1 {net} rail reaches the left or right edge of the content")
+    return found

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ancil import tech
-from ancil.core import Primitive, box, label, subckt, um
+from ancil.core import Primitive, box, label, place, subckt, um
 from ancil.primitives import Ringed, SubstrateRing
 
 CELL = "guarded"
@@ -224,7 +224,21 @@ def label_off_ring():
 
 
 def tied_through_metal2():
-    # VSS label on a Metal1 island, joined to the ring by Via1 and a Metal2 bridge
+    # VSS label on a Metal1 island, joined through Via1 and Metal2 to a Metal1 finger of the ring
+    layout, top = ringed(with_vss=False)
+    relabel(top, "VSS", None)
+    x1, y1, _, _ = ring_box(top)
+    box(top, "Metal1", x1 + 0.4, y1 + 0.9, x1 + 0.85, y1 + 1.3)
+    box(top, "Metal1", x1 + 1.2, y1 + 0.9, x1 + 1.6, y1 + 1.3)
+    label(top, "Metal1", "VSS", x1 + 1.4, y1 + 1.1)
+    box(top, "Metal2", x1 + 0.6, y1 + 0.9, x1 + 1.55, y1 + 1.3)
+    box(top, "Via1", x1 + 0.62, y1 + 1.005, x1 + 0.81, y1 + 1.195)
+    box(top, "Via1", x1 + 1.3, y1 + 1.005, x1 + 1.49, y1 + 1.195)
+    return layout, top
+
+
+def metal2_over_ring():
+    # VSS label on a Metal1 island, joined by a Metal2 bridge that lands on the ring itself
     layout, top = ringed(with_vss=False)
     relabel(top, "VSS", None)
     x1, y1, _, _ = ring_box(top)
@@ -258,11 +272,12 @@ def no_contacts():
     return layout, top
 
 
-def _double(inner_by, outer_by):
+def _double(inner_by, outer_by, layers=("Activ", "Metal1")):
     """Ringed cell at the rule width inside a second ring labelled VSS; each `by` um is taken off a bottom side."""
     layout, top = ringed(width=RULE)
     if inner_by:
-        narrow_side(top, "Activ", RULE, "bottom", inner_by)
+        for name in layers:
+            narrow_side(top, name, RULE, "bottom", inner_by)
     b = top.bbox()
     gap = 1.0
     outer = SubstrateRing(name="outer", inner_w=tech.snap(b.width() * tech.DBU + 2 * gap),
@@ -273,7 +288,8 @@ def _double(inner_by, outer_by):
     if outer_by:
         x1, y1 = -edge + outer.margin, -edge + outer.margin
         x2 = -edge + outer.outer[0] - outer.margin
-        cut(top, "Activ", x1 + RULE, y1 + RULE - outer_by, x2 - RULE, y1 + RULE)
+        for name in layers:
+            cut(top, name, x1 + RULE, y1 + RULE - outer_by, x2 - RULE, y1 + RULE)
     return layout, top
 
 
@@ -287,6 +303,11 @@ def double_outer_narrow():
 
 def double_both_narrow():
     return _double(STEP, 2 * STEP)
+
+
+def double_outer_metal_beyond_tap():
+    # outer tap narrowed under its Metal1, which leaves a Metal1 sliver outside the inner ring
+    return _double(0.0, STEP, layers=("Activ",))
 
 
 def npn_inside():
@@ -309,13 +330,290 @@ def empty_cell():
     return layout, layout.create_cell(CELL)
 
 
+def ring_shifted():
+    # ring instance moved 2 um to the left after the VSS straps were drawn to it
+    layout, top = ringed(flat=False)
+    rings = [instance for instance in top.each_inst() if instance.cell.name == f"{CELL}_ring"]
+    assert len(rings) == 1, rings
+    rings[0].transform(kdb.Trans(um(-2.0), 0))
+    top.flatten(True)
+    return layout, top
+
+
+def vss_metal2_across_ring():
+    # Metal2 on the ring's own net, through Via1 on the right side, running out of the ring
+    layout, top = ringed(with_vss=False)
+    _, y1, x2, y2 = ring_box(top)
+    middle = tech.snap((y1 + y2) / 2)
+    box(top, "Via1", x2 - 0.345, middle - 0.095, x2 - 0.155, middle + 0.095)
+    box(top, "Metal2", x2 - 1.0, middle - 0.2, x2 + 1.0, middle + 0.2)
+    return layout, top
+
+
+def corner_notch():
+    layout, top = ringed()
+    x1, y1, _, _ = ring_box(top)
+    for name in ("Activ", "Metal1"):
+        cut(top, name, x1, y1, x1 + 0.1, y1 + 0.1)
+    return layout, top
+
+
+def two_holes():
+    # a tap bar across the ring, left of the content, splits the opening in two
+    layout, top = ringed()
+    x1, y1, _, y2 = ring_box(top)
+    for name in ("Activ", "Metal1"):
+        box(top, name, x1 + 0.8, y1, x1 + 1.1, y2)
+    box(top, "pSD", x1 + 0.77, y1, x1 + 1.13, y2)
+    return layout, top
+
+
+# CONTACTS PER SIDE
+# A 30 um ring with Activ from 0 to 30 um on both axes, drawn by SubstrateRing, whose contacts are
+# replaced by rows at given offsets: the lower-left corner of each contact along its side.
+SPACED_SIZE = 30.0
+SPACED_WIDTH = 0.5
+SPACED_ROW = tuple(round(0.6 + 3.0 * k, 3) for k in range(10))
+
+
+def spaced(bottom=SPACED_ROW, top=SPACED_ROW, left=SPACED_ROW, right=SPACED_ROW):
+    layout = new_layout()
+    cell = layout.create_cell(CELL)
+    margin = tech.RULES["pSD.c1"]
+    inner = SPACED_SIZE - 2 * SPACED_WIDTH
+    SubstrateRing(name="spaced_ring", inner_w=inner, inner_h=inner, width=SPACED_WIDTH).draw_into(
+        cell, -margin, -margin)
+    clear(cell, "Cont")
+    label(cell, "Metal1", "VSS", SPACED_WIDTH / 2, SPACED_SIZE / 2)
+    stub = Stub(name="stub", with_vss=False).draw(layout)
+    place(cell, stub, 14.0, 14.0)
+    cell.flatten(True)
+
+    size = tech.RULES["Cnt.a"]
+    near = (SPACED_WIDTH - size) / 2
+    far = SPACED_SIZE - near - size
+    for offset in bottom:
+        box(cell, "Cont", offset, near, offset + size, near + size)
+    for offset in top:
+        box(cell, "Cont", offset, far, offset + size, far + size)
+    for offset in left:
+        box(cell, "Cont", near, offset, near + size, offset + size)
+    for offset in right:
+        box(cell, "Cont", far, offset, far + size, offset + size)
+    return layout, cell
+
+
+def spaced_good():
+    return spaced()
+
+
+def spaced_bottom_bare():
+    return spaced(bottom=())
+
+
+def spaced_top_bare():
+    return spaced(top=())
+
+
+def spaced_left_bare():
+    return spaced(left=())
+
+
+def spaced_right_bare():
+    return spaced(right=())
+
+
+def spaced_gap_at_rule():
+    return spaced(bottom=(0.6, 12.76, 24.92))
+
+
+def spaced_gap_over_rule():
+    return spaced(bottom=(0.6, 12.765, 24.92))
+
+
+def spaced_end_at_rule():
+    return spaced(bottom=(6.0, 18.16, 24.0), right=(0.6, 12.76, 23.84))
+
+
+def spaced_start_over_rule():
+    return spaced(bottom=(6.005, 18.165, 24.0))
+
+
+def spaced_end_over_rule():
+    return spaced(right=(0.6, 12.76, 23.835))
+
+
+def spaced_longer_gap_top():
+    return spaced(bottom=(0.6, 13.76, 24.92), top=(0.6, 14.76, 24.92))
+
+
+def spaced_longer_gap_bottom():
+    return spaced(bottom=(0.6, 14.76, 24.92), top=(0.6, 13.76, 24.92))
+
+
+# BURIED RING
+# n+ tap ring with Activ from 0 to 8 um under NWell, over an nBuLay ring whose outer edge is at
+# -0.5 um, with an npn stub (TRANS crossed by EmWind) inside, all inside a substrate ring.
+BURIED_SIZE = 8.0
+NBL_OUTER = -0.5
+NBL_RULE = tech.RULES["NBL.a"]
+
+
+def ring_boxes(cell, name, x1, y1, x2, y2, width):
+    box(cell, name, x1, y1, x2, y1 + width)
+    box(cell, name, x1, y2 - width, x2, y2)
+    box(cell, name, x1, y1 + width, x1 + width, y2 - width)
+    box(cell, name, x2 - width, y1 + width, x2, y2 - width)
+
+
+def npn_stub(cell, x, y):
+    box(cell, "TRANS", x, y, x + 2.0, y + 0.8)
+    box(cell, "EmWind", x + 0.965, y - 0.05, x + 1.035, y + 0.85)
+
+
+def buried(width=0.5, nbl_width=1.5, with_npn=True, with_ring=True):
+    layout = new_layout()
+    cell = layout.create_cell(CELL)
+    size = BURIED_SIZE
+    if with_ring:
+        ring_boxes(cell, "Activ", 0.0, 0.0, size, size, width)
+        ring_boxes(cell, "Metal1", 0.0, 0.0, size, size, width)
+        ring_boxes(cell, "NWell", -0.3, -0.3, size + 0.3, size + 0.3, width + 0.6)
+        ring_boxes(cell, "nBuLay", NBL_OUTER, NBL_OUTER, size - NBL_OUTER, size - NBL_OUTER, nbl_width)
+        contact = tech.RULES["Cnt.a"]
+        near = tech.snap((width - contact) / 2)
+        far = size - near - contact
+        for k in range(7):
+            offset = 0.6 + k
+            for x, y in ((offset, near), (offset, far), (near, offset), (far, offset)):
+                box(cell, "Cont", x, y, x + contact, y + contact)
+        label(cell, "Metal1", "VDD", width / 2, size / 2)
+    if with_npn:
+        npn_stub(cell, 3.0, 3.6)
+
+    substrate = SubstrateRing(name="buried_substrate", inner_w=size + 6.0, inner_h=size + 6.0)
+    edge = substrate.margin + substrate.width + 3.0
+    substrate.draw_into(cell, -edge, -edge)
+    label(cell, "Metal1", "VSS", -edge + substrate.margin + substrate.width / 2, size / 2)
+    if not with_ring:
+        box(cell, "Metal1", 2.0, 2.0, 6.0, 2.4)     # something besides the npn for the substrate ring to guard
+    return layout, cell
+
+
+def buried_good():
+    return buried()
+
+
+def buried_at_rule():
+    return buried(width=RULE, nbl_width=NBL_RULE)
+
+
+def buried_without_npn():
+    return buried(with_npn=False)
+
+
+def buried_tap_gap():
+    layout, cell = buried()
+    cut(cell, "Activ", 3.8, -0.1, 4.2, 0.6)
+    return layout, cell
+
+
+def buried_metal_gap():
+    layout, cell = buried()
+    cut(cell, "Metal1", 3.8, -0.1, 4.2, 0.6)
+    return layout, cell
+
+
+def buried_nbl_gap():
+    layout, cell = buried()
+    cut(cell, "nBuLay", 3.8, -0.6, 4.2, 1.1)
+    return layout, cell
+
+
+def buried_tap_narrow():
+    layout, cell = buried(width=RULE)
+    cut(cell, "Activ", RULE, RULE - STEP, BURIED_SIZE - RULE, RULE)
+    return layout, cell
+
+
+def _nbl_narrow(bottom, top):
+    """nBuLay ring at NBL.a with `bottom` and `top` um taken off the outer edges of those sides."""
+    layout, cell = buried(nbl_width=NBL_RULE)
+    low, high = NBL_OUTER, BURIED_SIZE - NBL_OUTER
+    if bottom:
+        cut(cell, "nBuLay", low - 0.1, low, high + 0.1, low + bottom)
+    if top:
+        cut(cell, "nBuLay", low - 0.1, high - top, high + 0.1, high)
+    return layout, cell
+
+
+def buried_nbl_narrow():
+    return _nbl_narrow(STEP, 0.0)
+
+
+def buried_nbl_narrower_bottom():
+    return _nbl_narrow(2 * STEP, STEP)
+
+
+def buried_nbl_narrower_top():
+    return _nbl_narrow(STEP, 2 * STEP)
+
+
+def buried_missing():
+    return buried(with_ring=False)
+
+
+def buried_without_nbl():
+    layout, cell = buried()
+    clear(cell, "nBuLay")
+    return layout, cell
+
+
+def buried_npn_outside():
+    layout, cell = buried(with_npn=False)
+    npn_stub(cell, 8.8, 3.6)
+    return layout, cell
+
+
+def buried_unlabelled():
+    layout, cell = buried()
+    relabel(cell, "VDD", None)
+    return layout, cell
+
+
+def buried_wrong_label():
+    layout, cell = buried()
+    relabel(cell, "VDD", "VSS")
+    return layout, cell
+
+
+def buried_second_label():
+    layout, cell = buried()
+    label(cell, "Metal1", "VSS", BURIED_SIZE / 2, 0.25)
+    return layout, cell
+
+
+def buried_left_bare():
+    layout, cell = buried()
+    cut(cell, "Cont", 0.0, 0.5, 0.5, BURIED_SIZE - 0.5)
+    return layout, cell
+
+
 CASES = {function.__name__: function for function in (
     good, good_label_on_ring, at_rule, activ_gap, metal_gap, psd_gap, nwell_over_ring,
     activ_narrow_bottom, activ_narrow_top, metal_narrow_bottom, metal_narrow_top,
     activ_narrower_bottom, activ_narrower_top, metal_narrower_bottom, metal_narrower_top,
     no_ring, ring_and_marks_removed, unlabelled, wrong_label, second_label, label_off_ring,
-    tied_through_metal2, device_outside, metal2_across_ring, no_contacts,
-    double_inner_narrow, double_outer_narrow, double_both_narrow, npn_inside, ring_only, empty_cell,
+    tied_through_metal2, metal2_over_ring, device_outside, metal2_across_ring, no_contacts,
+    double_inner_narrow, double_outer_narrow, double_both_narrow, double_outer_metal_beyond_tap,
+    npn_inside, ring_only, empty_cell, ring_shifted, vss_metal2_across_ring, corner_notch, two_holes,
+    spaced_good, spaced_bottom_bare, spaced_top_bare, spaced_left_bare, spaced_right_bare,
+    spaced_gap_at_rule, spaced_gap_over_rule, spaced_end_at_rule, spaced_start_over_rule, spaced_end_over_rule,
+    spaced_longer_gap_top, spaced_longer_gap_bottom,
+    buried_good, buried_at_rule, buried_without_npn, buried_tap_gap, buried_metal_gap, buried_nbl_gap,
+    buried_tap_narrow, buried_nbl_narrow, buried_nbl_narrower_bottom, buried_nbl_narrower_top,
+    buried_missing, buried_without_nbl, buried_npn_outside,
+    buried_unlabelled, buried_wrong_label, buried_second_label, buried_left_bare,
 )}
 
 

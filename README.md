@@ -17,7 +17,7 @@ Both run from the repository root with `PDK_ROOT` pointing at the process kits (
 
 | Tool | Used for |
 |---|---|
-| KLayout (`klayout -zz`, Python module `klayout.db`) | drawing, the guard-ring check, and the kit's cmim PCell against which the drawn capacitor unit is tested |
+| KLayout (`klayout -zz`, Python module `klayout.db`) | drawing, the guard-ring check, the kit's npn13G2 PCell placed by NpnPair, and the kit's cmim PCell against which the drawn capacitor unit is tested |
 | ngspice 45 with the kit's models | benches, run by signoff |
 | signoff | sign-off: DRC, LVS, extraction, LEF, benches on the extracted netlists, faults |
 | Python 3.11 with numpy and pytest | the modulator model, unit tests and our own checks |
@@ -30,7 +30,7 @@ Both run from the repository root with `PDK_ROOT` pointing at the process kits (
 | Path | Contents |
 |---|---|
 | ancil/ | technology data, the primitive base class, LEF writer, build script, example instances |
-| ancil/primitives/ | CapArray, SwitchPair, DiffPair, CurrentMirror, SubstrateRing |
+| ancil/primitives/ | CapArray, SwitchPair, DiffPair, CurrentMirror, NpnPair, SubstrateRing and Ringed, BuriedRing and Buried |
 | model/ | numpy model of the second-order modulator: NTF and STF, loop synthesis, behavioural simulation, the spectrum routine, studies |
 | sizing/ | OTA and switch sizing: integrator loads and requirements, gm/ID and switch tables from ngspice (`python3 -m sizing.gmid`) |
 | cells/ | OTA schematic template and its writer, layout script, benches writer, ring list of the cells |

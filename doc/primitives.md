@@ -65,11 +65,45 @@ Devices with a common gate G and a common source S in integer unit ratios, one r
 
 `w` is the width of one unit and `fingers` the gates per unit. The example is an nmos 1 : 2 : 2 mirror at w = 2 um and l = 1 um with the reference as a diode. Both DiffPair and CurrentMirror build their row with the same row code (`MosRow` in ancil/primitives/diff_pair.py).
 
+## NpnPair
+
+One npn13G2 device against N unit devices, all of the kit's Nx = 1 cell (emitter 0.07 um x 0.90 um), for the delta-VBE threshold of the brown-out monitor. The devices sit on a grid with an odd number of rows and columns, the single device in the centre. The grid is the one with the fewest sites whose columns are at most three times its rows, and the units fill the sites nearest the centre in point-symmetric pairs, so the centroid of the N side is the single device. Sites left over hold dummies with every terminal on VSS. N must be even for the pairs to work out. The example (N = 8) fills a 3 x 3 grid without dummies, and N = 4 takes the cross of a 3 x 3 grid with dummies in the corners.
+
+Neighbouring devices share one side of the kit cell's substrate tie, and the tie lines carry Metal1 and a row of contacts, so every device sits in its own closed p+ tie joined to VSS. The collector and base strips leave through Metal2 stubs, and the emitter through its own Metal2, to Metal3 tracks, one per net and row. Metal4 buses over the centre column join the tracks of each net, and the ports are labelled there. Dummy tracks end on the tie at the right edge, and a Metal1 stub takes VSS to the left edge.
+
+| Port | Function |
+|---|---|
+| C1, B1, E1 | collector, base and emitter of the single device |
+| CN, BN, EN | collector, base and emitter of the N units in parallel |
+| VSS | substrate ties, dummies and the npn13G2 substrate terminal |
+
+The schematic writes each device as `XQ C B E VSS npn13G2 Nx=1`, so LVS compares the emitter count device by device and the extracted netlist keeps the nine devices apart for the mismatch samples.
+
+## BuriedRing
+
+A closed n+ tap ring in NWell over nBuLay, tied to VDD, around an npn13G2 or a circuit to be kept apart from substrate currents. The NWell and the nBuLay are one ring of the same outline, at least NBL.a = 1.00 um wide (1.5 um by default), and the n+ tap with its Metal1 and contacts runs in the middle of it, at least 0.30 um wide and with NW.e = 0.24 um of well on each side. The ring is a ring and not a sheet, so the collectors of the npn13G2 devices inside stay their own nets.
+
+`Buried` places a primitive inside a BuriedRing with 1 um of clearance, which keeps NBL.e (nBuLay to unrelated N+ Activ, 1.00 um) for nmos content and npnG2.d (NWell, nBuLay and N+ Activ to TRANS, 1.21 um) for npn content. The content's Metal1 VSS rails at its left and right edges are carried over the ring on Metal2 to Metal1 rails outside it, where `Ringed` straps them to the substrate ring. A content that already has the ring's net as a port is refused, because the ring's VDD would then be joined to it only by name.
+
+| Port | Function |
+|---|---|
+| VDD | the ring's tap (BuriedRing, and added by Buried) |
+
+The NpnPair example lies in a Buried ring inside a substrate ring. The BuriedRing example holds an nmos 1 : 2 : 2 bias mirror (the CurrentMirror example's fields) in the same way, because signoff's LVS refuses a cell without a device.
+
 ## SubstrateRing
 
 A closed p+ tap ring (Activ inside pSD) covered by Metal1 with one row of contacts, tied to VSS. Its width must be at least Cnt.a + 2 Cnt.c = 0.30 um, and the examples use 0.5 um. `Ringed` places a primitive inside its own ring with 1 um of clearance and runs the content's Metal1 VSS rails into the ring.
 
-The guard-ring check (`scripts/ring_check.py`) reads the rings each cell needs from a ring list (`signoff/rings.toml` for the primitives), which no layout code writes. For each listed ring it requires a closed loop of p+ tap covered by a closed Metal1 loop with contacts, at least 0.30 um wide on both layers, enclosing all other content of the cell and tied to a label of its net. Buried rings around npn13G2 devices are not implemented yet, so the check fails any ring of that kind and any npn it finds.
+The guard-ring check (`scripts/ring_check.py`) reads the rings each cell needs from a ring list (`signoff/rings.toml` for the primitives, `cells/rings.toml` for the OTAs), which no layout code writes. Two device rules add to the list: every listed cell lies in a substrate ring to VSS, and every listed cell that holds an npn13G2 lies in a buried ring to VDD. A ring passes only when all of the following hold:
+
+- The tap (p+ Activ in pSD outside NWell, or n+ Activ in NWell outside pSD) is a closed loop at least 0.30 um wide, covered by a closed Metal1 loop at least as wide.
+- Each of the four sides holds its own contacts, and every point of a side lies within 6 um of one of them (LU.d1 for a substrate tie, LU.d for an NWell tie), so contacts on a side are at most 12 um apart.
+- The ring's metal carries a label of its net and of no other net.
+- A substrate ring encloses every device and every piece of metal of the cell, of any net, except the Metal1 over the ring itself.
+- A buried ring lies entirely over nBuLay, its nBuLay is itself a closed loop at least NBL.a = 1.00 um wide, and both loops enclose every npn13G2 of the cell.
+
+The contacts-per-side and any-net rules close two holes that a random mutation score of the first check found (40 mutants of the cap_array and switch_pair rings, seed 20261220, 34 caught). A whole side of contacts removed used to pass, because one contact anywhere counted as a tie, and the cap_array ring moved 2 um to the left used to pass with its own VSS metal outside it. Both mutants are now test cases in `tests/test_ring_check.py` and fail.
 
 ## Results
 
