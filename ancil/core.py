@@ -62,6 +62,11 @@ class Primitive:
         if width < tech.RING_MIN_WIDTH - 1e-9:
             self.fail(name, f"{width:g} um per finger is below {tech.RING_MIN_WIDTH} um (Cnt.a + 2 Cnt.c)")
 
+    def net_name(self, name):
+        value = getattr(self, name)
+        if not isinstance(value, str) or not value.isidentifier():
+            self.fail(name, f"must be a net name, got {value!r}")
+
     def count(self, *names, minimum=1):
         for name in names:
             value = getattr(self, name)
@@ -86,6 +91,26 @@ class Primitive:
     def lef(self, cell):
         from ancil.lef import write_lef
         return write_lef(cell, self.ports)
+
+
+@dataclass(frozen=True, kw_only=True)
+class Wrapper(Primitive):
+    """A primitive drawn inside a ring of its own."""
+
+    content: Primitive
+    clearance: float = 1.0   # content bbox to the inner edge of the ring, um
+    ring_width: float = 0.5
+
+    def check(self):
+        super().check()
+        if not isinstance(self.content, Primitive):
+            self.fail("content", f"must be a Primitive, got {type(self.content).__name__}")
+        self.positive("clearance", "ring_width")
+        self.on_grid("clearance", "ring_width")
+
+    def spice(self):
+        body = [f"X{self.content.name} {' '.join(self.content.ports)} {self.content.name}"]
+        return self.content.spice() + "\n" + subckt(self.name, self.ports, body)
 
 
 # DRAWING HELPERS

@@ -35,10 +35,7 @@ RULES = {
     # 5.3 nBuLay
     "NBL.a": 1.00,   # min nBuLay width
     "NBL.b": 1.50,   # min nBuLay space or notch (same net)
-    "NBL.c": 3.20,   # min PWell width between nBuLay regions (different net)
-    "NBL.d": 2.20,   # min PWell width between nBuLay and NWell (different net)
     "NBL.e": 1.00,   # min nBuLay space to unrelated N+Activ
-    "NBL.f": 0.50,   # min nBuLay space to unrelated P+Activ
     # 5.14 Cont
     "Cnt.a": 0.16,   # Cont width
     "Cnt.b": 0.18,   # min Cont space
@@ -79,12 +76,8 @@ RULES = {
     "MIM.d": 0.36,   # min MIM enclosure of TopVia1
     "MIM.e": 0.60,   # min TopMetal1 space to MIM
     "MIM.g": 5625.0, # max MIM area per device, um2
-    # npn13G2 substrate tie and spacing (npnG2)
-    "npnG2.c": 0.20,    # pSD enclosure of Activ inside the npn substrate tie
+    # npn13G2 (npnG2)
     "npnG2.d": 1.21,    # min unrelated NWell, nBuLay and N+Activ space to TRANS
-    "npnG2.e": 0.27,    # min unrelated Cont space to TRANS
-    # isolated nmos (nmosi)
-    "nmosi.d": 0.62,    # min NWell AND nBuLay width of an unbroken ring
     # 7.2 latch-up
     "LU.b": 20.0,    # max space from N+Activ in PWell to a substrate tie
     "LU.d": 6.0,     # max extension of NWell tie Activ beyond Cont

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ancil import tech
-from ancil.core import Primitive, bbox_um, box, frame, frame_contacts, label, lift_labels, place, subckt
+from ancil.core import Primitive, Wrapper, bbox_um, box, frame, frame_contacts, label, lift_labels, place, subckt
 from ancil.primitives.substrate_ring import edge_rails
 
 RULES = tech.RULES
@@ -31,8 +31,7 @@ class BuriedRing(Primitive):
         self.at_least("width", round(self.tap + 2 * RULES["NW.e"], 3), "tap + 2 NW.e")
         self.at_least("inner_w", RULES["NBL.b"], "NBL.b")
         self.at_least("inner_h", RULES["NBL.b"], "NBL.b")
-        if not isinstance(self.net, str) or not self.net.isidentifier():
-            self.fail("net", f"must be a net name, got {self.net!r}")
+        self.net_name("net")
 
     @property
     def ports(self):
@@ -70,32 +69,24 @@ class BuriedRing(Primitive):
 
 
 @dataclass(frozen=True, kw_only=True)
-class Buried(Primitive):
+class Buried(Wrapper):
     """A primitive inside a BuriedRing, its Metal1 VSS rails carried across the ring on Metal2."""
 
-    content: Primitive
     clearance: float = 1.0   # content bbox to the ring's well, over NBL.e for N+ Activ in the content, um
     ring_width: float = 1.5
     net: str = "VDD"
 
     def check(self):
         super().check()
-        if not isinstance(self.content, Primitive):
-            self.fail("content", f"must be a Primitive, got {type(self.content).__name__}")
-        self.positive("clearance", "ring_width")
-        self.on_grid("clearance", "ring_width")
         self.at_least("clearance", RULES["NBL.e"], "NBL.e")
         self.at_least("ring_width", RULES["NBL.a"], "NBL.a")
+        self.net_name("net")
         if self.net in self.content.ports:
             self.fail("net", f"{self.net} is already a port of the content; the ring needs its own net")
 
     @property
     def ports(self):
         return tuple(self.content.ports) + (self.net,)
-
-    def spice(self):
-        body = [f"X{self.content.name} {' '.join(self.content.ports)} {self.content.name}"]
-        return self.content.spice() + "\n" + subckt(self.name, self.ports, body)
 
     def ring_for(self, inner_w, inner_h):
         return BuriedRing(name=f"{self.name}_ring", inner_w=inner_w, inner_h=inner_h, width=self.ring_width,

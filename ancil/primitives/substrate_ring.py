@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ancil import tech
-from ancil.core import Primitive, box, bbox_um, frame_contacts, label, lift_labels, place, subckt
+from ancil.core import Primitive, Wrapper, box, bbox_um, frame_contacts, label, lift_labels, place, subckt
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -18,8 +18,7 @@ class SubstrateRing(Primitive):
         self.positive("inner_w", "inner_h", "width")
         self.on_grid("inner_w", "inner_h", "width")
         self.at_least("width", tech.RING_MIN_WIDTH, "Cnt.a + 2 Cnt.c")
-        if not self.net.isidentifier():
-            self.fail("net", f"must be a net name, got {self.net!r}")
+        self.net_name("net")
 
     @property
     def ports(self):
@@ -69,27 +68,12 @@ class SubstrateRing(Primitive):
 
 
 @dataclass(frozen=True, kw_only=True)
-class Ringed(Primitive):
-    """A primitive inside its own SubstrateRing."""
-
-    content: Primitive
-    clearance: float = 1.0   # content bbox to the inner edge of the ring's pSD, um
-    ring_width: float = 0.5
-
-    def check(self):
-        super().check()
-        if not isinstance(self.content, Primitive):
-            self.fail("content", f"must be a Primitive, got {type(self.content).__name__}")
-        self.positive("clearance", "ring_width")
-        self.on_grid("clearance", "ring_width")
+class Ringed(Wrapper):
+    """A primitive inside its own SubstrateRing, clearance measured to the ring's pSD."""
 
     @property
     def ports(self):
         return tuple(self.content.ports) + (() if "VSS" in self.content.ports else ("VSS",))
-
-    def spice(self):
-        body = [f"X{self.content.name} {' '.join(self.content.ports)} {self.content.name}"]
-        return self.content.spice() + "\n" + subckt(self.name, self.ports, body)
 
     def ring_for(self, inner_w, inner_h):
         return SubstrateRing(name=f"{self.name}_ring", inner_w=inner_w, inner_h=inner_h, width=self.ring_width)

@@ -118,6 +118,27 @@ All figures below come from `make test` at commit 18c8942 on 2026-12-20 (`signof
 
 The diff_pair and current_mirror rows come from the CI run of `make test` on commit 4e29f00 (`signoff run signoff/primitives.toml`, SIGNOFF PASS). The switch_pair now carries a p+ substrate tie under its VSS rail, which leaves its area (85.48 um2) and wiring (6.85 fF) unchanged in that run.
 
+The npn_pair and buried_ring rows, and the delta-VBE figures below, come from `signoff run signoff/primitives.toml` in the CI run of `make test` on commit 377d812 (SIGNOFF PASS). The next commit moved the wrapper code that Ringed and Buried share into ancil/core.py and left every committed view unchanged.
+
+| Cell | Size (um) | Area (um2) | LVS | Wiring capacitance |
+|---|---|---|---|---|
+| npn_pair | 27.36 x 27.59 | 754.9 | 9 devices, 8 ports | 37.65 fF |
+| buried_ring | 23.04 x 11.45 | 263.8 | 5 devices, 6 ports | 13.25 fF |
+
+Delta-VBE of the extracted npn_pair (bench `benches/dvbe.sp`, each side diode-connected and fed 1 uA by an ideal source, emitters and substrate at 0 V):
+
+| Corner | dvbe_mv (mV) | kT/q ln 8 (mV) | dvbe_error_pct (%) | VBE of the single device (mV) |
+|---|---|---|---|---|
+| tt | 55.06 | 53.78 | +2.38 | 665.3 |
+| slow_hot | 66.35 | 64.18 | +3.38 | 591.4 |
+| slow_cold | 42.31 | 41.78 | +1.27 | 763.0 |
+| fast_hot | 66.33 | 64.18 | +3.35 | 574.5 |
+| fast_cold | 42.29 | 41.78 | +1.22 | 752.2 |
+
+Our row allows -2 % to +5 % against kT/q ln N. The VBIC model's forward emission coefficient of 1.018 alone puts dvbe 1.8 % above kT/q ln N. The rest grows with temperature and is left to the base current and the series resistances at 1 uA. `tests/test_npn_pair.py` runs the same bench on the schematic at 27 C and finds dvbe within 1 % of 1.018 kT/q ln 8 (55.06 mV against 54.75 mV). A copy with N = 4 reads 2/3 of it, and the step from N = 4 to N = 8 is 1.018 kT/q ln 2 within 3 %, so a halved ratio (33 % low) cannot pass the row.
+
+Over 40 mismatch samples at tt, dvbe_mv has a mean of 55.20 mV and a sigma of 2.55 mV (49.996 mV to 59.583 mV), so mean plus and minus three sigma spans 47.54 mV to 62.85 mV against our row of 45 mV to 65 mV. The kit's mismatch model gives every npn13G2 instance a 10 % sigma of emitter area, whatever its Nx, so by hand sigma(dvbe) = kT/q x 0.1 x sqrt(1 + 1/8) = 2.74 mV, which the 40 samples match to 7 %. The single device dominates this spread, so the monitor can only narrow it with several devices on the single side, not with a larger Nx. The VBE of the single device spreads by 2.38 mV (sigma).
+
 The charge ratio of CF to CR against 17/12 (bench `benches/cap_ratio.sp`, top plates held at 0 V, each bottom plate stepped by VDD in turn):
 
 | Corner | ratio_error_pct (%) | Limit (%) |
