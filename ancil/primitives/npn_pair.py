@@ -200,7 +200,7 @@ class NpnPair(Primitive):
                 x = c * px
                 y = y0 + slots[role]
                 if group == "E":
-                    box(top, "Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                    self._via(top, "Via2", x, y)
                 else:
                     strip = shape.collector if group == "C" else shape.base
                     ys = y0 + (strip[1] + strip[3]) / 2

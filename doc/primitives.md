@@ -77,7 +77,7 @@ Neighbouring devices share one side of the kit cell's substrate tie, and the tie
 | CN, BN, EN | collector, base and emitter of the N units in parallel |
 | VSS | substrate ties, dummies and the npn13G2 substrate terminal |
 
-The schematic writes each device as `XQ C B E VSS npn13G2 Nx=1`, so LVS compares the emitter count device by device and the extracted netlist keeps the nine devices apart for the mismatch samples.
+The schematic writes each device as `XQ C B E VSS npn13G2 Nx=1`, so LVS compares the emitter count device by device and the extracted netlist keeps the nine devices apart for the mismatch samples. Besides the example, NpnPair with N = 2, 4, 6, 10 and 24, each in a Buried ring inside a substrate ring, was built in a scratch folder from commit 7e9bbbc and passed signoff's DRC, LVS and LEF checks and the guard-ring check. Those cells are not in the sign-off configuration.
 
 ## BuriedRing
 
