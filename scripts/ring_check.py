@@ -187,6 +187,10 @@ def encloses(polygon, content):
     return content.not_(holes(polygon)).is_empty()
 
 
+def largest(loops):
+    return max(loops, key=lambda p: p.bbox().area())
+
+
 def narrowest(region, limit):
     """Smallest width below limit (dbu) and the box where it is found, or (None, None)."""
     pairs = list(region.width_check(limit).each())
@@ -410,41 +414,59 @@ def no_loop(flat, tap, loops, head, named):
         return f"{head}: no {tap.name} tap ({tap.made_of}) in the cell"
     if not loops:
         return f"{head}: the {tap.name} tap is open ({region.count()} piece(s), none closed)"
-    largest = max(loops, key=lambda p: p.bbox().area())
-    for name, part in named.items():
-        outside = part.not_(holes(largest))
-        if not outside.is_empty():
-            return f"{head}: {name} lies outside the largest tap loop at {flat.where(outside.bbox())}"
-    return f"{head}: undecided, no layer lies outside the largest tap loop"
+    return f"{head}: {first_outside(flat, largest(loops), named, 'tap')}"
 
 
-# SUBSTRATE RING
-def content_of(flat, tap, loops):
-    """Devices and metal of every net that a substrate ring must enclose.
+# CONTENT
+def content_of(flat, taps, ring_metal, exempt=None):
+    """Devices and metal of every net that a ring must enclose, as {layer: Region}.
 
-    Only the tap itself and the Metal1 lying over a tap loop are left out, so metal of the ring's
-    own net that runs over or beyond the ring counts as content outside it.
+    Left out are the taps, the Metal1 lying over ring_metal (the ring's own tap loops) and the
+    metal in exempt ({metal: Region}). Metal of the ring's own net that runs over or beyond the
+    ring therefore counts as content outside it.
     """
     layers = {}
     for name in CONTENT_LAYERS:
         region = flat.region(name)
-        layers[name] = region.not_(tap) if name == "Activ" else region
+        layers[name] = region.not_(taps) if name == "Activ" else region
     for metal, _ in STACK:
         region = flat.region(metal)
-        layers[metal] = region.not_(loops) if metal == "Metal1" else region
+        if metal == "Metal1":
+            region = region.not_(ring_metal)
+        if exempt and not exempt[metal].is_empty():
+            region = region.not_(exempt[metal])
+        layers[metal] = region
     return {name: region for name, region in layers.items() if not region.is_empty()}
 
 
+def joined(layers):
+    every = kdb.Region()
+    for region in layers.values():
+        every += region
+    return every
+
+
+def first_outside(flat, loop, named, kind):
+    """Where the first named content lies outside the opening of the largest loop of a kind."""
+    for name, part in named.items():
+        outside = part.not_(holes(loop))
+        if not outside.is_empty():
+            return f"{name} lies outside the largest {kind} loop at {flat.where(outside.bbox())}"
+    return f"undecided, no layer lies outside the largest {kind} loop"
+
+
+NOTHING = "nothing inside the ring to guard: the cell has no devices or metal besides its rings"
+
+
+# SUBSTRATE RING
 def check_substrate(flat, net):
     """(passed, message) for a p+ substrate ring around everything else in the cell."""
     tap = P_TAP.region(flat)
     loops = loops_of(tap)
     content = content_of(flat, tap, kdb.Region(loops))
     if not content:
-        return False, "nothing inside the ring to guard: the cell has no devices or metal besides the ring"
-    content_all = kdb.Region()
-    for region in content.values():
-        content_all += region
+        return False, NOTHING
+    content_all = joined(content)
 
     candidates = [loop for loop in loops if encloses(loop, content_all)]
     if not candidates:
@@ -464,7 +486,21 @@ def npn_region(flat):
     return flat.region("TRANS", merged=False).interacting(emitters)
 
 
-def judge_buried_layer(flat, loop, npn):
+def judge_well(flat, loop):
+    """Problems of the NWell around one n+ tap loop, and its narrowest enclosure of the tap."""
+    limit = int(round(MEASURE_LIMIT / flat.dbu))
+    rule = tech.RULES["NW.e"]
+    pairs = list(flat.region("NWell").enclosing_check(kdb.Region(loop), limit).each())
+    if not pairs:
+        return [], None
+    pair = min(pairs, key=lambda p: (p.distance(), p.bbox().left, p.bbox().bottom))
+    if pair.distance() < int(round(rule / flat.dbu)):
+        return [f"NWell reaches {flat.um(pair.distance()):.3f} um beyond the n+ tap ring at {flat.where(pair.bbox())}, "
+                f"below NW.e = {rule:.3f} um"], pair.distance()
+    return [], pair.distance()
+
+
+def judge_buried_layer(flat, loop, content, named):
     """Problems of the nBuLay under one n+ tap loop, and its narrowest width."""
     limit = int(round(MEASURE_LIMIT / flat.dbu))
     rule = tech.RULES["NBL.a"]
@@ -478,9 +514,14 @@ def judge_buried_layer(flat, loop, npn):
     bare = loop_region.not_(buried)
     if not bare.is_empty():
         problems.append(f"n+ tap ring leaves the nBuLay at {flat.where(bare.bbox())}")
-    closed = [polygon for polygon in under.each() if polygon.holes() and encloses(polygon, npn)]
+    loops = [polygon for polygon in under.each() if polygon.holes()]
+    closed = [polygon for polygon in loops if encloses(polygon, content)]
+    if not loops:
+        problems.append("nBuLay under the n+ tap ring is open (no nBuLay loop around the content)")
+        return problems, None
     if not closed:
-        problems.append("nBuLay under the n+ tap ring is open (no nBuLay loop around the npn13G2)")
+        problems.append("no nBuLay loop under the n+ tap ring encloses the content: "
+                        + first_outside(flat, largest(loops), named, "nBuLay"))
         return problems, None
     width, spot = narrowest(kdb.Region(closed), limit)
     if width is not None and width < int(round(rule / flat.dbu)):
@@ -489,30 +530,61 @@ def judge_buried_layer(flat, loop, npn):
     return problems, width
 
 
-def check_buried(flat, net):
-    """(passed, message) for an n+ ring over nBuLay around every npn13G2 in the cell."""
-    tap = N_TAP.region(flat)
-    loops = loops_of(tap)
-    npn = npn_region(flat)
-    count = npn.count()
+def around(loop, loops):
+    """The loops whose opening holds loop: the rings around it."""
+    inner = kdb.Region(loop)
+    return [other for other in loops if other != loop and encloses(other, inner)]
 
-    candidates = [loop for loop in loops if encloses(loop, npn)]
+
+def buried_content(flat, loop, taps, ring_loops, npn):
+    """Content a buried ring must enclose: that of a substrate ring, less the nets of the rings around it.
+
+    Buried carries its content's VSS over the ring on Metal2 to rails outside it, which Ringed
+    straps to the substrate ring, so metal joined to a ring around this one is that ring's and
+    not content. Metal that only carries the same label is still content.
+    """
+    outer = around(loop, ring_loops)
+    exempt = None
+    if outer:
+        exempt = net_metal(flat, flat.region("Metal1") & kdb.Region(outer))
+    named = {"npn13G2 (TRANS)": npn} if not npn.is_empty() else {}
+    named.update(content_of(flat, taps, kdb.Region(loop), exempt))
+    return named
+
+
+def check_buried(flat, net):
+    """(passed, message) for an n+ ring over nBuLay around every device and metal of the cell."""
+    n_tap = N_TAP.region(flat)
+    p_tap = P_TAP.region(flat)
+    loops = loops_of(n_tap)
+    ring_loops = loops + loops_of(p_tap)
+    taps = (n_tap + p_tap).merged()
+    npn = npn_region(flat)
+    head = "no closed n+ tap ring encloses the content"
+
+    contents = {loop: buried_content(flat, loop, taps, ring_loops, npn) for loop in loops}
+    candidates = [loop for loop in loops if contents[loop] and encloses(loop, joined(contents[loop]))]
     if not candidates:
-        return False, no_loop(flat, N_TAP, loops, "no closed n+ tap ring encloses the npn13G2",
-                              {"npn13G2 (TRANS)": npn})
+        named = contents[largest(loops)] if loops else {}
+        if loops and not named:
+            return False, NOTHING
+        return False, no_loop(flat, N_TAP, loops, head, named)
 
     def judge_one(loop):
-        problems, figures = judge_loop(flat, loop, npn, net, N_TAP)
-        more, figures["nbl"] = judge_buried_layer(flat, loop, npn)
-        return problems + more, figures
+        content = joined(contents[loop])
+        problems, figures = judge_loop(flat, loop, content, net, N_TAP)
+        well, figures["well"] = judge_well(flat, loop)
+        more, figures["nbl"] = judge_buried_layer(flat, loop, content, contents[loop])
+        return problems + well + more, figures
 
     passed, result = first_good(candidates, judge_one)
     if not passed:
         return False, result
-    return True, ("closed, encloses {} npn13G2, n+ tap {} and Metal1 {} at the narrowest, nBuLay loop {} at the "
-                  "narrowest, {}, tied to {}".format(
-                      count, width_text(flat, result["tap"]), width_text(flat, result["metal"]),
-                      width_text(flat, result["nbl"]), sides_text(N_TAP, result["sides"]), net))
+    return True, ("closed, encloses the content ({} npn13G2), n+ tap {} and Metal1 {} at the narrowest, NWell {} "
+                  "beyond the tap and nBuLay loop {} at the narrowest, {}, tied to {}".format(
+                      npn.count(), width_text(flat, result["tap"]), width_text(flat, result["metal"]),
+                      width_text(flat, result["well"]), width_text(flat, result["nbl"]),
+                      sides_text(N_TAP, result["sides"]), net))
 
 
 # MAIN

@@ -21,7 +21,7 @@ NO_RING = f"FAIL {TITLE}: no closed p+ tap ring encloses the content"
 BURIED = f"{cases.CELL} (buried ring to VDD)"
 NPN_RULE = f"{cases.CELL} (buried ring to VDD, device rule: every npn13G2 lies in a buried ring)"
 SUBSTRATE_RULE = f"{cases.CELL} (substrate ring to VSS, device rule: every listed cell lies in a substrate ring to VSS)"
-NO_BURIED = "no closed n+ tap ring encloses the npn13G2"
+NO_BURIED = "no closed n+ tap ring encloses the content"
 
 
 def check(tmp_path, capsys, *entries):
@@ -232,18 +232,21 @@ def check_buried(tmp_path, capsys, name, net="VDD"):
 
 
 @pytest.mark.parametrize("name, figures", [
-    ("buried_good", "encloses 1 npn13G2, n+ tap 0.500 um and Metal1 0.500 um at the narrowest, "
-                    "nBuLay loop 1.500 um at the narrowest"),
-    ("buried_at_rule", "encloses 1 npn13G2, n+ tap 0.300 um and Metal1 0.300 um at the narrowest, "
-                       "nBuLay loop 1.000 um at the narrowest"),
-    ("buried_without_npn", "encloses 0 npn13G2, n+ tap 0.500 um and Metal1 0.500 um at the narrowest, "
-                           "nBuLay loop 1.500 um at the narrowest"),
+    ("buried_good", "n+ tap 0.500 um and Metal1 0.500 um at the narrowest, NWell 0.300 um beyond the tap and "
+                    "nBuLay loop 1.500 um"),
+    ("buried_at_rule", "n+ tap 0.300 um and Metal1 0.300 um at the narrowest, NWell 0.300 um beyond the tap and "
+                       "nBuLay loop 1.000 um"),
+    ("buried_well_at_rule", "n+ tap 0.500 um and Metal1 0.500 um at the narrowest, NWell 0.240 um beyond the tap "
+                            "and nBuLay loop 1.500 um"),
+    ("buried_vss_bridge", "n+ tap 0.500 um and Metal1 0.500 um at the narrowest, NWell 0.300 um beyond the tap and "
+                          "nBuLay loop 1.500 um"),
 ])
 def test_good_buried_ring_passes(tmp_path, capsys, name, figures):
     code, lines = check_buried(tmp_path, capsys, name)
     assert code == 0, lines
-    assert lines[0] == (f"PASS {BURIED}: closed, {figures}, contacts per side 7/7/7/7 (bottom/top/left/right), "
-                        "every point of a side within 6.000 um of one (LU.d), tied to VDD")
+    assert lines[0] == (f"PASS {BURIED}: closed, encloses the content (1 npn13G2), {figures} at the narrowest, "
+                        "contacts per side 7/7/7/7 (bottom/top/left/right), every point of a side within 6.000 um "
+                        "of one (LU.d), tied to VDD")
     assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: closed")
     assert lines[-1] == "ring_check: PASS, 2 of 2"
 
@@ -252,8 +255,11 @@ def test_good_buried_ring_passes(tmp_path, capsys, name, figures):
     ("buried_tap_gap", f"{NO_BURIED}: the n+ tap is open (1 piece(s), none closed)"),
     ("buried_metal_gap", "Metal1 over the n+ tap ring is open or missing"),
     ("buried_nbl_gap", "n+ tap ring leaves the nBuLay at (3.800, 0.000; 4.200, 0.500) um; "
-                       "nBuLay under the n+ tap ring is open (no nBuLay loop around the npn13G2)"),
-    ("buried_tap_narrow", "n+ tap ring is 0.295 um wide at (0.000, 0.000; 8.000, 0.295) um, below 0.300 um"),
+                       "nBuLay under the n+ tap ring is open (no nBuLay loop around the content)"),
+    # the ring's Metal1 left over the narrowed tap is content, and it lies over the nBuLay ring
+    ("buried_tap_narrow", "n+ tap ring is 0.295 um wide at (0.000, 0.000; 8.000, 0.295) um, below 0.300 um; "
+                          "no nBuLay loop under the n+ tap ring encloses the content: Metal1 lies outside the "
+                          "largest nBuLay loop at (0.300, 0.295; 7.700, 0.300) um"),
     ("buried_nbl_narrow", "nBuLay under the n+ tap ring is 0.995 um wide at (-0.500, -0.495; 8.500, 0.500) um, "
                           "below NBL.a = 1.000 um"),
     ("buried_without_nbl", "no nBuLay under the n+ tap ring"),
@@ -264,6 +270,17 @@ def test_good_buried_ring_passes(tmp_path, capsys, name, figures):
     ("buried_wrong_label", "ring is not tied to VDD: no VDD label on its metal (it carries VSS)"),
     ("buried_second_label", "ring's metal also carries label(s) VSS"),
     ("buried_left_bare", "no contacts on the left side of the n+ tap ring"),
+    ("buried_without_npn", "nothing inside the ring to guard: the cell has no devices or metal besides its rings"),
+    ("buried_well_short", "NWell reaches 0.235 um beyond the n+ tap ring at (0.500, 0.500; 7.500, 0.735) um, "
+                          "below NW.e = 0.240 um"),
+    ("buried_well_at_tap_edge", "NWell reaches 0.000 um beyond the n+ tap ring at (0.000, -0.300; 0.000, 8.300) um, "
+                                "below NW.e = 0.240 um"),
+    ("buried_device_outside", f"{NO_BURIED}: Activ lies outside the largest tap loop at (9.000, 3.000; 10.000, 5.000) um"),
+    ("buried_signal_across", f"{NO_BURIED}: Metal2 lies outside the largest tap loop at (7.500, 2.000; 10.000, 2.400) um"),
+    ("buried_own_net_beyond", f"{NO_BURIED}: Metal1 lies outside the largest tap loop at "
+                              "(8.000, 5.000; 10.000, 5.400) um"),
+    ("buried_vss_by_name", f"{NO_BURIED}: Metal1 lies outside the largest tap loop at "
+                           "(-2.600, 1.100; -1.700, 1.500) um"),
 ])
 def test_bad_buried_ring_fails(tmp_path, capsys, name, reason):
     code, lines = check_buried(tmp_path, capsys, name)
@@ -284,12 +301,23 @@ def test_narrowest_nbl_side_is_reported_in_either_order(tmp_path, capsys, name, 
                         "below NBL.a = 1.000 um")
 
 
+@pytest.mark.parametrize("name, where", [
+    ("buried_well_shorter_bottom", "(0.500, 0.500; 7.500, 0.730)"),
+    ("buried_well_shorter_top", "(0.500, 7.270; 7.500, 7.500)"),
+])
+def test_narrowest_well_side_is_reported_in_either_order(tmp_path, capsys, name, where):
+    code, lines = check_buried(tmp_path, capsys, name)
+    assert code == 1
+    assert lines[0] == (f"FAIL {BURIED}: NWell reaches 0.230 um beyond the n+ tap ring at {where} um, "
+                        "below NW.e = 0.240 um")
+
+
 def test_buried_ring_tied_to_another_listed_net_fails_and_the_device_rule_passes(tmp_path, capsys):
     code, lines = check_buried(tmp_path, capsys, "buried_good", net="AVDD")
     assert code == 1
     assert lines[0].startswith(f"FAIL {cases.CELL} (buried ring to AVDD): ring is not tied to AVDD")
     assert lines[1].startswith(f"PASS {SUBSTRATE_RULE}: ")
-    assert lines[2].startswith(f"PASS {NPN_RULE}: closed, encloses 1 npn13G2")
+    assert lines[2].startswith(f"PASS {NPN_RULE}: closed, encloses the content (1 npn13G2)")
     assert lines[-1] == "ring_check: FAIL, 1 of 3 failed"
 
 
@@ -307,7 +335,7 @@ def test_npn_in_a_buried_ring_passes_the_device_rule(tmp_path, capsys):
     code, lines = check_case(tmp_path, capsys, "buried_good")
     assert code == 0, lines
     assert lines[0].startswith(f"PASS {TITLE}: closed")
-    assert lines[1].startswith(f"PASS {NPN_RULE}: closed, encloses 1 npn13G2")
+    assert lines[1].startswith(f"PASS {NPN_RULE}: closed, encloses the content (1 npn13G2)")
 
 
 def test_buried_kind_is_judged_on_a_cell_without_one(tmp_path, capsys):
@@ -383,8 +411,9 @@ def test_buried_examples_pass_both_rings(tmp_path, capsys, name, npn):
     code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell=name, kind="buried", net="VDD"),
                         cases.entry(gds.name, cell=name))
     assert code == 0, lines
-    assert lines[0].startswith(f"PASS {name} (buried ring to VDD): closed, encloses {npn} npn13G2, n+ tap 0.500 um "
-                               "and Metal1 0.500 um at the narrowest, nBuLay loop 1.500 um at the narrowest")
+    assert lines[0].startswith(f"PASS {name} (buried ring to VDD): closed, encloses the content ({npn} npn13G2), "
+                               "n+ tap 0.500 um and Metal1 0.500 um at the narrowest, NWell 0.500 um beyond the tap "
+                               "and nBuLay loop 1.500 um at the narrowest")
     assert lines[1].startswith(f"PASS {name} (substrate ring to VSS): closed")
 
 
@@ -402,7 +431,29 @@ def test_npn_pair_without_its_buried_ring_fails_the_device_rule(tmp_path, capsys
     assert code == 1
     assert lines[0].startswith("PASS npn_pair (substrate ring to VSS)")
     assert lines[1].startswith("FAIL npn_pair (buried ring to VDD, device rule: every npn13G2 lies in a buried ring): "
-                               "no closed n+ tap ring encloses the npn13G2")
+                               f"{NO_BURIED}")
+
+
+@pytest.mark.parametrize("name, first", [("buried_ring", "Activ"), ("npn_pair", "npn13G2 (TRANS)")])
+def test_buried_ring_beside_its_content_fails(tmp_path, capsys, name, first):
+    layout, _ = mutants.buried_ring_beside(name)
+    gds = mutants.write(layout, tmp_path, name)
+    code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell=name, kind="buried", net="VDD"))
+    assert code == 1
+    assert lines[0].startswith(f"FAIL {name} (buried ring to VDD): {NO_BURIED}: {first} lies outside the largest "
+                               "tap loop at ")
+    assert lines[1].startswith(f"PASS {name} (substrate ring to VSS, device rule: ")
+
+
+@pytest.mark.parametrize("name, first", [("buried_ring", "Activ"), ("npn_pair", "npn13G2 (TRANS)")])
+def test_buried_layer_sheet_with_a_hole_beside_the_content_fails(tmp_path, capsys, name, first):
+    layout, _ = mutants.buried_layer_sheet(name)
+    gds = mutants.write(layout, tmp_path, name)
+    code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell=name, kind="buried", net="VDD"))
+    assert code == 1
+    assert lines[0].startswith(f"FAIL {name} (buried ring to VDD): no nBuLay loop under the n+ tap ring encloses "
+                               f"the content: {first} lies outside the largest nBuLay loop at ")
+    assert lines[1].startswith(f"PASS {name} (substrate ring to VSS, device rule: ")
 
 
 def test_switch_pair_without_its_ring_fails_as_the_fault_expects(tmp_path, capsys):

@@ -471,14 +471,15 @@ def npn_stub(cell, x, y):
     box(cell, "EmWind", x + 0.965, y - 0.05, x + 1.035, y + 0.85)
 
 
-def buried(width=0.5, nbl_width=1.5, with_npn=True, with_ring=True):
+def buried(width=0.5, nbl_width=1.5, well=0.3, with_npn=True, with_ring=True):
+    """Buried ring case; well is the NWell beyond the tap on each side, um."""
     layout = new_layout()
     cell = layout.create_cell(CELL)
     size = BURIED_SIZE
     if with_ring:
         ring_boxes(cell, "Activ", 0.0, 0.0, size, size, width)
         ring_boxes(cell, "Metal1", 0.0, 0.0, size, size, width)
-        ring_boxes(cell, "NWell", -0.3, -0.3, size + 0.3, size + 0.3, width + 0.6)
+        ring_boxes(cell, "NWell", -well, -well, size + well, size + well, width + 2 * well)
         ring_boxes(cell, "nBuLay", NBL_OUTER, NBL_OUTER, size - NBL_OUTER, size - NBL_OUTER, nbl_width)
         contact = tech.RULES["Cnt.a"]
         near = tech.snap((width - contact) / 2)
@@ -599,6 +600,89 @@ def buried_left_bare():
     return layout, cell
 
 
+# NWell around the tap
+WELL_RULE = tech.RULES["NW.e"]
+
+
+def buried_well_at_rule():
+    return buried(well=WELL_RULE)
+
+
+def _well_short(bottom, top):
+    """NWell at NW.e with `bottom` and `top` um taken off the inner edges of those sides."""
+    layout, cell = buried(well=WELL_RULE)
+    inner = 0.5 + WELL_RULE
+    if bottom:
+        cut(cell, "NWell", inner, inner - bottom, BURIED_SIZE - inner, inner)
+    if top:
+        cut(cell, "NWell", inner, BURIED_SIZE - inner, BURIED_SIZE - inner, BURIED_SIZE - inner + top)
+    return layout, cell
+
+
+def buried_well_short():
+    return _well_short(STEP, 0.0)
+
+
+def buried_well_shorter_bottom():
+    return _well_short(2 * STEP, STEP)
+
+
+def buried_well_shorter_top():
+    return _well_short(STEP, 2 * STEP)
+
+
+def buried_well_at_tap_edge():
+    # NWell of the left side cut back to the outer edge of the tap
+    layout, cell = buried()
+    cut(cell, "NWell", -0.4, -0.4, 0.0, BURIED_SIZE + 0.4)
+    return layout, cell
+
+
+# Content of a buried ring, with the substrate ring's inner edge at -3 um and 11 um
+def buried_device_outside():
+    layout, cell = buried()
+    box(cell, "Activ", 9.0, 3.0, 10.0, 5.0)
+    box(cell, "GatPoly", 8.8, 3.9, 10.2, 4.1)
+    return layout, cell
+
+
+def buried_signal_across():
+    layout, cell = buried()
+    box(cell, "Metal2", 4.0, 2.0, 10.0, 2.4)
+    label(cell, "Metal2", "OUT", 9.5, 2.2)
+    return layout, cell
+
+
+def buried_own_net_beyond():
+    # VDD Metal1 from the ring's right side out towards the substrate ring
+    layout, cell = buried()
+    box(cell, "Metal1", 7.6, 5.0, 10.0, 5.4)
+    return layout, cell
+
+
+def _vss_bridge(outer_x1):
+    """npn case with a VSS pad inside the ring carried on Metal2 across its left side to a Metal1 rail outside."""
+    layout, cell = buried()
+    via = tech.RULES["V1.a"]
+    box(cell, "Metal1", 1.0, 1.1, 1.6, 1.5)
+    box(cell, "Metal2", -2.2, 1.1, 1.6, 1.5)
+    box(cell, "Metal1", outer_x1, 1.1, -1.7, 1.5)
+    for x in (1.205, -2.0):
+        box(cell, "Via1", x, 1.205, x + via, 1.205 + via)
+    return layout, cell
+
+
+def buried_vss_bridge():
+    return _vss_bridge(-3.1)
+
+
+def buried_vss_by_name():
+    # the outer rail stops short of the substrate ring and is joined to it by its label only
+    layout, cell = _vss_bridge(-2.6)
+    label(cell, "Metal1", "VSS", -2.2, 1.3)
+    return layout, cell
+
+
 CASES = {function.__name__: function for function in (
     good, good_label_on_ring, at_rule, activ_gap, metal_gap, psd_gap, nwell_over_ring,
     activ_narrow_bottom, activ_narrow_top, metal_narrow_bottom, metal_narrow_top,
@@ -614,6 +698,9 @@ CASES = {function.__name__: function for function in (
     buried_tap_narrow, buried_nbl_narrow, buried_nbl_narrower_bottom, buried_nbl_narrower_top,
     buried_missing, buried_without_nbl, buried_npn_outside,
     buried_unlabelled, buried_wrong_label, buried_second_label, buried_left_bare,
+    buried_well_at_rule, buried_well_short, buried_well_shorter_bottom, buried_well_shorter_top,
+    buried_well_at_tap_edge, buried_device_outside, buried_signal_across, buried_own_net_beyond,
+    buried_vss_bridge, buried_vss_by_name,
 )}
 
 

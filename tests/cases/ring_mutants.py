@@ -1,13 +1,19 @@
+import dataclasses
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ancil import tech
 from ancil.examples import BURIED_RING, CAP_ARRAY, CURRENT_MIRROR, DIFF_PAIR, NPN_PAIR, SWITCH_PAIR
+from ancil.primitives import Buried
 
 EXAMPLES = {example.name: example for example in
             (CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR, NPN_PAIR, BURIED_RING)}
 SIDES = ("bottom", "top", "left", "right")
+BESIDE_GAP = 2.0          # content's cell edge to a moved buried ring, um
+SHEET_HOLE = 0.5          # hole in a filled nBuLay sheet, um
+SHEET_HOLE_INSET = 0.2    # that hole from the inner corner of the old ring, um
 
 
 # DRAWING
@@ -100,6 +106,54 @@ def buried_ring_deleted(name):
         raise ValueError(f"{name}: expected one buried ring cell, found {len(rings)}")
     layout.delete_cell(rings[0].cell_index())
     cell.flatten(True)
+    return layout, cell
+
+
+@dataclass(frozen=True, kw_only=True)
+class BuriedBeside(Buried):
+    """Buried as the examples draw it, with its ring and the ring's label then moved off to the right."""
+
+    def draw(self, layout):
+        top = super().draw(layout)
+        rings = [instance for instance in top.each_inst() if instance.cell.name == f"{self.name}_ring"]
+        if len(rings) != 1:
+            raise ValueError(f"{self.name}: expected one instance of {self.name}_ring, found {len(rings)}")
+        ring = rings[0].bbox()
+        shift = kdb.Trans(top.bbox().right - ring.left + tech.dbu(BESIDE_GAP), 0)
+        index = top.layout().layer(*tech.label_layer("Metal1"))
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text_string == self.net and ring.contains(shape.text.trans.disp.to_p()):
+                shape.transform(shift)
+        rings[0].transform(shift)
+        return top
+
+
+def buried_ring_beside(name):
+    """Flattened example drawn with its BuriedRing beside the content, all inside the substrate ring."""
+    wrapper = EXAMPLES[name]
+    buried = wrapper.content
+    fields = {field.name: getattr(buried, field.name) for field in dataclasses.fields(buried)}
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = dataclasses.replace(wrapper, content=BuriedBeside(**fields)).draw(layout)
+    cell.flatten(True)
+    return layout, cell
+
+
+def buried_layer_sheet(name):
+    """Flattened example whose nBuLay ring is filled into a sheet with one small hole at an inner corner."""
+    layout, cell = example(name)
+    index = layout.layer(*tech.layer("nBuLay"))
+    outline = kdb.Region(cell.shapes(index)).merged()
+    if outline.count() != 1 or list(outline.each())[0].holes() != 1:
+        raise ValueError(f"{name}: expected one nBuLay ring")
+    ring = list(outline.each())[0]
+    inner = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+    corner = tech.dbu(SHEET_HOLE_INSET)
+    size = tech.dbu(SHEET_HOLE)
+    hole = kdb.Box(inner.left + corner, inner.bottom + corner, inner.left + corner + size, inner.bottom + corner + size)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kdb.Region(ring.bbox()) - kdb.Region(hole))
     return layout, cell
 
 

@@ -101,9 +101,12 @@ The guard-ring check (`scripts/ring_check.py`) reads the rings each cell needs f
 - Each of the four sides holds its own contacts, and every point of a side lies within 6 um of one of them (LU.d1 for a substrate tie, LU.d for an NWell tie), so contacts on a side are at most 12 um apart.
 - The ring's metal carries a label of its net and of no other net.
 - A substrate ring encloses every device and every piece of metal of the cell, of any net, except the Metal1 over the ring itself.
-- A buried ring lies entirely over nBuLay, its nBuLay is itself a closed loop at least NBL.a = 1.00 um wide, and both loops enclose every npn13G2 of the cell.
+- A buried ring lies entirely over nBuLay, its NWell reaches at least NW.e = 0.24 um beyond both edges of its tap, and its nBuLay is itself a closed loop at least NBL.a = 1.00 um wide.
+- Both loops of a buried ring enclose the content of the cell by the substrate ring's rule, with one exception: metal joined to a ring around it is that ring's and not content. Buried carries its content's VSS over the ring on Metal2 to rails outside it, which Ringed straps to the substrate ring, so that metal belongs to the substrate ring's net. Metal that only carries the VSS label, without a connection to the outer ring, still counts as content.
 
 The contacts-per-side and any-net rules close two holes that a random mutation score of the first check found (40 mutants of the cap_array and switch_pair rings, seed 20261220, 34 caught). A whole side of contacts removed used to pass, because one contact anywhere counted as a tie, and the cap_array ring moved 2 um to the left used to pass with its own VSS metal outside it. Both mutants are now test cases in `tests/test_ring_check.py` and fail.
+
+The buried ring's content rule closes a hole of the check as it stood at commit ae496e0, which judged a buried ring only by the npn13G2 devices it enclosed. Run against that check, a copy of buried_ring with its BuriedRing drawn beside the mirror passed, and so did a copy with the nBuLay ring filled into a sheet with a 0.5 um hole at an inner corner. The same two mutants of npn_pair failed there only on their npn13G2. All four fail now, each naming the layer that lies outside, and so do the new drawn cases of a device, a signal wire or the ring's own VDD metal outside the ring, a VSS wire joined to nothing but its label, and an NWell 0.235 um or 0 um beyond the tap.
 
 ## Results
 
