@@ -81,7 +81,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - Deleting a ring could delete its declaration.
      - major
      - Required rings come from a ring list that the layout code does not write.
-     - Covered now: tests/test_ring_check.py (ring and any mark removed together, ring list untouched; a side without contacts; a ring shifted off its content; a buried ring with a gap, one grid step narrow, missing or without nBuLay; npn_pair with its buried ring deleted fails the npn13G2 device rule; buried_ring and npn_pair with the buried ring drawn beside their content, or with an nBuLay sheet whose hole is not around the content, fail in test_buried_ring_beside_its_content_fails and test_buried_layer_sheet_with_a_hole_beside_the_content_fails; a device, a signal wire, the ring's own metal or a VSS wire joined only by its label outside a buried ring, and an NWell short of NW.e, fail in test_bad_buried_ring_fails) and the [[fault]] guard_ring_deleted in signoff/primitives.toml.
+     - Covered now: tests/test_ring_check.py (ring and any mark removed together, ring list untouched; a side without contacts; a ring shifted off its content; a buried ring with a gap, one grid step narrow, missing or without nBuLay; npn_pair with its buried ring deleted fails the npn13G2 device rule; buried_ring and npn_pair with the buried ring drawn beside their content, or with an nBuLay sheet whose hole is not around the content, fail in test_buried_ring_or_nbulay_loop_beside_the_content_fails; a device, a signal wire, the ring's own metal or a VSS wire joined only by its label outside a buried ring, and an NWell short of NW.e, fail in test_bad_buried_ring_fails) and the [[fault]] guard_ring_deleted in signoff/primitives.toml.
    * - 15
      - The input full scale did not follow the DAC reference.
      - minor

@@ -290,26 +290,20 @@ def test_bad_buried_ring_fails(tmp_path, capsys, name, reason):
     assert lines[-1] == "ring_check: FAIL, 1 of 2 failed"
 
 
-@pytest.mark.parametrize("name, where", [
-    ("buried_nbl_narrower_bottom", "(-0.500, -0.490; 8.500, 0.500)"),
-    ("buried_nbl_narrower_top", "(-0.500, 7.500; 8.500, 8.490)"),
+@pytest.mark.parametrize("name, reason", [
+    ("buried_nbl_narrower_bottom", "nBuLay under the n+ tap ring is 0.990 um wide at (-0.500, -0.490; 8.500, 0.500) um, "
+                                   "below NBL.a = 1.000 um"),
+    ("buried_nbl_narrower_top", "nBuLay under the n+ tap ring is 0.990 um wide at (-0.500, 7.500; 8.500, 8.490) um, "
+                                "below NBL.a = 1.000 um"),
+    ("buried_well_shorter_bottom", "NWell reaches 0.230 um beyond the n+ tap ring at (0.500, 0.500; 7.500, 0.730) um, "
+                                   "below NW.e = 0.240 um"),
+    ("buried_well_shorter_top", "NWell reaches 0.230 um beyond the n+ tap ring at (0.500, 7.270; 7.500, 7.500) um, "
+                                "below NW.e = 0.240 um"),
 ])
-def test_narrowest_nbl_side_is_reported_in_either_order(tmp_path, capsys, name, where):
+def test_narrowest_nbl_or_well_side_is_reported_in_either_order(tmp_path, capsys, name, reason):
     code, lines = check_buried(tmp_path, capsys, name)
     assert code == 1
-    assert lines[0] == (f"FAIL {BURIED}: nBuLay under the n+ tap ring is 0.990 um wide at {where} um, "
-                        "below NBL.a = 1.000 um")
-
-
-@pytest.mark.parametrize("name, where", [
-    ("buried_well_shorter_bottom", "(0.500, 0.500; 7.500, 0.730)"),
-    ("buried_well_shorter_top", "(0.500, 7.270; 7.500, 7.500)"),
-])
-def test_narrowest_well_side_is_reported_in_either_order(tmp_path, capsys, name, where):
-    code, lines = check_buried(tmp_path, capsys, name)
-    assert code == 1
-    assert lines[0] == (f"FAIL {BURIED}: NWell reaches 0.230 um beyond the n+ tap ring at {where} um, "
-                        "below NW.e = 0.240 um")
+    assert lines[0] == f"FAIL {BURIED}: {reason}"
 
 
 def test_buried_ring_tied_to_another_listed_net_fails_and_the_device_rule_passes(tmp_path, capsys):
@@ -434,25 +428,18 @@ def test_npn_pair_without_its_buried_ring_fails_the_device_rule(tmp_path, capsys
                                f"{NO_BURIED}")
 
 
+BESIDE = "no closed n+ tap ring encloses the content: {} lies outside the largest tap loop at "
+SHEET = "no nBuLay loop under the n+ tap ring encloses the content: {} lies outside the largest nBuLay loop at "
+
+
+@pytest.mark.parametrize("mutate, reason", [(mutants.buried_ring_beside, BESIDE), (mutants.buried_layer_sheet, SHEET)])
 @pytest.mark.parametrize("name, first", [("buried_ring", "Activ"), ("npn_pair", "npn13G2 (TRANS)")])
-def test_buried_ring_beside_its_content_fails(tmp_path, capsys, name, first):
-    layout, _ = mutants.buried_ring_beside(name)
+def test_buried_ring_or_nbulay_loop_beside_the_content_fails(tmp_path, capsys, mutate, reason, name, first):
+    layout, _ = mutate(name)
     gds = mutants.write(layout, tmp_path, name)
     code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell=name, kind="buried", net="VDD"))
     assert code == 1
-    assert lines[0].startswith(f"FAIL {name} (buried ring to VDD): {NO_BURIED}: {first} lies outside the largest "
-                               "tap loop at ")
-    assert lines[1].startswith(f"PASS {name} (substrate ring to VSS, device rule: ")
-
-
-@pytest.mark.parametrize("name, first", [("buried_ring", "Activ"), ("npn_pair", "npn13G2 (TRANS)")])
-def test_buried_layer_sheet_with_a_hole_beside_the_content_fails(tmp_path, capsys, name, first):
-    layout, _ = mutants.buried_layer_sheet(name)
-    gds = mutants.write(layout, tmp_path, name)
-    code, lines = check(tmp_path, capsys, cases.entry(gds.name, cell=name, kind="buried", net="VDD"))
-    assert code == 1
-    assert lines[0].startswith(f"FAIL {name} (buried ring to VDD): no nBuLay loop under the n+ tap ring encloses "
-                               f"the content: {first} lies outside the largest nBuLay loop at ")
+    assert lines[0].startswith(f"FAIL {name} (buried ring to VDD): {reason.format(first)}")
     assert lines[1].startswith(f"PASS {name} (substrate ring to VSS, device rule: ")
 
 
