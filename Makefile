@@ -7,7 +7,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := primitives cells
 
-.PHONY: all views gds commit-views model sizes check-rings unit signoff test clean
+.PHONY: all views gds commit-views extracted compare step-study model sizes check-rings unit signoff test clean
 
 all: views
 
@@ -29,6 +29,25 @@ commit-views: views
 	cp build/lef/*.lef views/lef/
 	cp build/spice/*.spice views/spice/
 
+# POST-LAYOUT NETLISTS
+# Magic's netlist of every cell with parallel fingers merged into one instance with m (signoff's extracted key)
+# signoff extract gives the extracted key's netlist where there is one, so Magic's comes from a copy without it
+extracted: views
+	@mkdir -p build/merged
+	grep -v '^extracted = ' signoff/cells.toml > build/merged/cells_magic.toml
+	signoff extract build/merged/cells_magic.toml
+	$(PYTHON) scripts/merge_fingers.py --config signoff/cells.toml
+
+# every bench at tt on Magic's netlist against the merged one (doc/merge_comparison.md)
+compare: extracted
+	$(PYTHON) scripts/compare_netlists.py signoff/cells.toml --corner tt --jobs 6 --out doc/merge_comparison.md
+
+# the OTA transients at larger time steps against 20 ps (doc/step_study.md)
+STUDY_ARGS := signoff/cells.toml ota1_step,ota2_step,ota1_cmfb,ota2_cmfb --corners tt,slow_hot,slow_cold,fast_hot,fast_cold --steps 20,50,100,200,500 --jobs 3
+step-study: extracted
+	$(PYTHON) scripts/step_study.py $(STUDY_ARGS) > build/step_study.md
+	mv build/step_study.md doc/step_study.md
+
 # MODULATOR MODEL
 # regenerates sizes/modulator2.toml and the sweep plot, and prints every study table
 model:
@@ -48,11 +67,11 @@ check-rings: views
 	$(PYTHON) scripts/ring_check.py cells/rings.toml
 
 # TESTS
-# the extraction test reads the built views
-unit: views
+# the extraction and merge tests read the built views and netlists
+unit: views extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views extracted
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 test: views unit check-rings signoff

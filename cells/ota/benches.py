@@ -19,6 +19,7 @@ GENERATOR = "cells/ota/benches.py"
 BENCHES = ("ac", "step", "noise", "swing", "cmfb", "offset")
 CONFIG = ROOT / "signoff" / "cells.toml"
 LAYOUT = "build/cells/gds/{cell}.gds"
+MERGED = "build/merged/{cell}.spice"     # written by make extracted
 
 # STEP BENCH TIMING, ns
 PERIOD = 31.25
@@ -29,6 +30,7 @@ RESET_CYCLES = 6
 LONG = 60.0               # the long phase that gives each final value, over 20 time constants
 CM_ERROR_V = 0.01         # common mode settled within this of its final level
 CMFB_RELEASE = 40.0
+TRAN_STEP_PS = 100        # every step and cmfb figure within 2 % of its 20 ps value at every corner (doc/step_study.md)
 
 
 class BenchError(ValueError):
@@ -107,6 +109,7 @@ def parameters(name, sizes, modulator):
             "swing_fs": peak_fs,
             "switch_ron": round(sizes["switch"]["tau_ns"] * 1e-9 / (2 * ota["summing_ff"] * 1e-15), 1),
             "cm_error": CM_ERROR_V,
+            "tran_step": TRAN_STEP_PS,
             "release": CMFB_RELEASE, "release_end": CMFB_RELEASE + EDGE,
         }
     except (KeyError, StopIteration) as error:
@@ -159,7 +162,8 @@ def config(sizes):
              f"cells = [{', '.join(repr(n).replace(chr(39), chr(34)) for n in names)}]",
              f'layout = "{LAYOUT}"',
              'schematic = "build/cells/spice/{cell}.spice"',
-             'lef = ["build/cells/lef/{cell}.lef"]', ""]
+             'lef = ["build/cells/lef/{cell}.lef"]',
+             f'extracted = "{MERGED}"', ""]
     for name in names:
         for bench in BENCHES:
             lines += ["[[bench]]", f'name = "{name}_{bench}"', f'deck = "benches/{name}_{bench}.sp"', ""]
