@@ -55,8 +55,8 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
    * - 9
      - One CI sign-off did not fit the time budget.
      - critical
-     - 5 CPU minutes per 1024-sample run at about 230 devices, tolerances fixed against reltol=1e-4.
-     - Not built yet: timing of the first transistor-level run.
+     - 5 CPU minutes per 1024-sample run at about 230 devices, tolerances fixed against reltol=1e-4. Post-layout netlists with parallel fingers merged into one instance with ``m``.
+     - Cell part covered: the OTA rows run on merged netlists (scripts/merge_fingers.py with tests/test_merge_fingers.py), whose figures agree with Magic's netlist within 0.2 % at tt, and the 100 ps step of the OTA transients (doc/postlayout.md, doc/merge_comparison.md, doc/step_study.md). The offset samples of the two netlists differ, a listed miss. Not built yet: timing of the first transistor-level modulator run.
    * - 10
      - Wake-up was neither sequenced nor measured.
      - major

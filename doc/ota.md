@@ -42,7 +42,7 @@ The integrator switches are sized by the same code at slow_cold for an R C of 0.
 
 ## Benches
 
-Every bench is generated from benches/ota/*.sp.in by cells/ota/benches.py with the loads of sizes/ota.toml, and runs on the extracted OTA at the five locked corners.
+Every bench is generated from benches/ota/*.sp.in by cells/ota/benches.py with the loads of sizes/ota.toml, and runs on the extracted OTA at the five locked corners, with its parallel fingers merged (doc/postlayout.md). The step and cmfb benches limit the time step to 100 ps.
 
 | Bench | Configuration | Figures |
 |---|---|---|
@@ -59,7 +59,7 @@ The ideal CMFB and the 1 GOhm resistors in the benches only set DC levels that t
 
 ## Results
 
-The figures below are from `signoff run signoff/cells.toml` on the tree of commit 4e29f00, on the netlists that signoff extracted from the layouts (capacitance only). The clean-clone `.ci/run` of that commit printed the same failing figures. DRC, LVS, pex and LEF passed for both cells. A row marked (miss) stands in signoff/pending.
+The figures below are from `signoff run signoff/cells.toml` on the tree of commit b1fe251, on the post-layout netlists with parallel fingers merged (build/merged, written by `make extracted` from Magic's capacitance-only extraction, see doc/postlayout.md). Every figure of that netlist was compared at tt with Magic's own netlist by `make compare` on the same tree (doc/merge_comparison.md): all agree within 0.2 %, and the offset samples differ as described below. The step and cmfb benches now run at a 100 ps step (doc/step_study.md), which moved the sample-phase errors (0.004 to 0.05 %) by up to 1.4 % of their value and every other figure by at most 0.13 % against the 20 ps run of commit 4e29f00. No verdict changed. DRC, LVS, pex and LEF passed for both cells. A row marked (miss) stands in signoff/pending.
 
 **ota1**
 
@@ -67,15 +67,15 @@ The figures below are from `signoff run signoff/cells.toml` on the tree of commi
 |---|---|---|---|---|---|---|---|
 | dc_gain | min 47.8 | 50.48 | 48.52 | 51.31 | 50.11 | 52.75 | dB |
 | phase_margin | min 60 | 75.93 | 76.04 | 75.76 | 75.5 | 75.55 | deg |
-| settling | max 0.5 | 0.4852 | 0.8542 (miss) | 0.2337 | 0.7591 (miss) | 0.2264 | % |
-| sample_settling | max 0.5 | 0.02336 | 0.05129 | 0.01169 | 0.04331 | 0.008142 | % |
-| slew_time | max 6 | 2.949 | 2.965 | 2.722 | 3.2 | 3.086 | ns |
+| settling | max 0.5 | 0.4852 | 0.854 (miss) | 0.2337 | 0.7593 (miss) | 0.2265 | % |
+| sample_settling | max 0.5 | 0.0234 | 0.05147 | 0.01169 | 0.04337 | 0.008084 | % |
+| slew_time | max 6 | 2.951 | 2.968 | 2.724 | 3.203 | 3.088 | ns |
 | noise | max 400.9 | 449.7 (miss) | 488.8 (miss) | 393.2 | 494.5 (miss) | 398 | uV |
 | swing | min 47.8 | 49.67 | 43.1 (miss) | 50.59 | 49.11 | 51.99 | dB |
-| cmfb_settling | max 300 | 256.5 | 281.7 | 194.6 | 287.8 | 247.9 | ns |
+| cmfb_settling | max 300 | 256.5 | 281.7 | 194.6 | 287.8 | 248 | ns |
 | supply_current | max 300 | 280.3 | 278.2 | 265.1 | 290.6 | 282.9 | uA |
 
-Offset over 20 mismatch samples at tt: largest 2.25 mV, mean 0.96 mV.
+Offset over 20 mismatch samples at tt: largest 2.66 mV, mean 1.06 mV.
 
 **ota2**
 
@@ -83,17 +83,17 @@ Offset over 20 mismatch samples at tt: largest 2.25 mV, mean 0.96 mV.
 |---|---|---|---|---|---|---|---|
 | dc_gain | min 47.8 | 50.48 | 48.52 | 51.31 | 50.11 | 52.75 | dB |
 | phase_margin | min 60 | 76.9 | 77.1 | 76.73 | 76.48 | 76.46 | deg |
-| settling | max 0.5 | 0.7765 (miss) | 1.308 (miss) | 0.3984 | 1.184 (miss) | 0.4058 | % |
-| sample_settling | max 0.5 | 0.01052 | 0.02806 | 0.004493 | 0.01843 | 0.004081 | % |
-| slew_time | max 6 | 3.621 | 3.523 | 3.426 | 3.881 | 3.838 | ns |
+| settling | max 0.5 | 0.777 (miss) | 1.307 (miss) | 0.3986 | 1.185 (miss) | 0.4063 | % |
+| sample_settling | max 0.5 | 0.01048 | 0.02822 | 0.004448 | 0.01843 | 0.004025 | % |
+| slew_time | max 6 | 3.623 | 3.525 | 3.426 | 3.882 | 3.84 | ns |
 | noise | max 546.9 | 533.8 | 579.2 (miss) | 466.5 | 587.1 (miss) | 473.1 | uV |
 | swing | min 47.8 | 48.66 | 37.02 (miss) | 50.09 | 47.13 (miss) | 51.62 | dB |
-| cmfb_settling | max 300 | 244.6 | 255.4 | 186.2 | 256.6 | 183.9 | ns |
+| cmfb_settling | max 300 | 244.6 | 255.4 | 186.3 | 256.6 | 183.9 | ns |
 | supply_current | max 200 | 280.1 (miss) | 277.9 (miss) | 264.8 (miss) | 290.4 (miss) | 282.7 (miss) | uA |
 
-Offset over 20 mismatch samples at tt: largest 2.25 mV, mean 0.96 mV.
+Offset over 20 mismatch samples at tt: largest 2.66 mV, mean 1.06 mV.
 
-The two cells hold the same devices, so their gain, offset and supply current agree, and their settling and noise differ through the load of their own integrator. The offset samples are the same fixed seeds for both.
+The two cells hold the same devices, so their gain, offset and supply current agree, and their settling and noise differ through the load of their own integrator. The offset samples are the same fixed seeds for both. The merged netlist draws the kit's width and length mismatch once per merged device instead of once per finger, so its offset reads high: over the same 20 seeds Magic's netlist gives a largest offset of 2.25 mV and a mean of 0.96 mV (the figures of commit 4e29f00), the merged one 2.66 mV and 1.06 mV.
 
 Both layouts are 64.92 x 115.08 um (7,471 um2), ring included. The four OTAs of the modulator take about 29,900 um2 against the plan's 15,000 um2 for OTAs. Wire resistance is not extracted (see state 3 under Attempts).
 
