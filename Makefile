@@ -20,6 +20,9 @@ views:
 	$(PYTHON) cells/ota/schematic.py build/cells/spice
 	$(KLAYOUT) -zz -r cells/ota/layout.py -rd out=build/cells > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	@cat build/cells.log
+	$(PYTHON) cells/bias/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/bias/layout.py -rd out=build/cells > build/cells_bias.log 2>&1 || { cat build/cells_bias.log; exit 1; }
+	@cat build/cells_bias.log
 
 gds: views
 
@@ -56,9 +59,11 @@ model:
 	$(PYTHON) -m model.studies all
 
 # OTA SIZING
-# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), the OTA benches and signoff/cells.toml
+# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), sizes/bias.toml, the cell benches and signoff/cells.toml
 sizes:
 	$(PYTHON) -m sizing.ota
+	$(PYTHON) -m sizing.bias
+	$(PYTHON) cells/bias/benches.py
 	$(PYTHON) cells/ota/benches.py
 
 # OWN CHECKS ON THE BUILT VIEWS

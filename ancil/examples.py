@@ -1,6 +1,6 @@
 """The example instances signed off in signoff/primitives.toml."""
 
-from ancil.primitives import Buried, CapArray, CurrentMirror, DiffPair, NpnPair, Ringed, SwitchPair
+from ancil.primitives import Buried, CapArray, CurrentMirror, DiffPair, NpnPair, Resistor, Ringed, SwitchPair
 
 # F branch (CF) against its reference (CR) in 17:12 units, with a third capacitor
 CAP_ARRAY = Ringed(
@@ -48,4 +48,10 @@ BURIED_RING = Ringed(
     ),
 )
 
-EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR, NPN_PAIR, BURIED_RING]
+# four rppd segments of the bias reference's size in series, a dummy at each end
+RESISTOR = Ringed(
+    name="resistor",
+    content=Resistor(name="resistor_core", w=1.0, l=7.4, segments=4, dummies=1),
+)
+
+EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR, NPN_PAIR, BURIED_RING, RESISTOR]

@@ -549,6 +549,7 @@ def test_primitives_ring_list_names_both_examples():
         ("buried_ring", "build/gds/buried_ring.gds", "substrate", "VSS"),
         ("npn_pair", "build/gds/npn_pair.gds", "buried", "VDD"),
         ("npn_pair", "build/gds/npn_pair.gds", "substrate", "VSS"),
+        ("resistor", "build/gds/resistor.gds", "substrate", "VSS"),
     }
 
 

@@ -79,6 +79,17 @@ Neighbouring devices share one side of the kit cell's substrate tie, and the tie
 
 The schematic writes each device as `XQ C B E VSS npn13G2 Nx=1`, so LVS compares the emitter count device by device and the extracted netlist keeps the nine devices apart for the mismatch samples. Besides the example, NpnPair with N = 2, 4, 6, 10 and 24, each in a Buried ring inside a substrate ring, was built in a scratch folder from commit 7e9bbbc and passed signoff's DRC, LVS and LEF checks and the guard-ring check. Those cells are not in the sign-off configuration.
 
+## Resistor
+
+`Resistor(name, w, l, segments, dummies)` draws `segments` rppd devices of equal w and l side by side with the kit's rppd PCell (b = 0, so no bends), joined in series by Metal1 across alternate heads, and `dummies` more segments at each end with both heads on a Metal1 VSS rail that runs under the whole row. Neighbouring segments sit 0.36 um apart, so their SalBlock and EXTBlock merge. Its ports are PLUS, MINUS and VSS, the order of the kit's subcircuit (`rppd 1 2 bn`), and each segment is written as its own `rppd` instance. The hand value of a segment is 260 Ohm/sq x l / (w + 0.012 um) plus 35 Ohm um / w at each head: the subcircuit adds 0.006 um to w and the r3_cmc model its xw of 0.006 um again. tests/test_resistor.py compares this with an ngspice operating point of the kit's model within 0.2 %.
+
+| Port | Function |
+|---|---|
+| PLUS, MINUS | the two ends of the series string |
+| VSS | the dummies' rail and the bodies' bulk node |
+
+The example (`resistor`) holds four segments of 1.0 um x 7.4 um, the bias reference's segment, with one dummy at each end, inside a substrate ring.
+
 ## BuriedRing
 
 A closed n+ tap ring in NWell over nBuLay, tied to VDD, around an npn13G2 or a circuit to be kept apart from substrate currents. The NWell and the nBuLay are one ring of the same outline, at least NBL.a = 1.00 um wide (1.5 um by default), and the n+ tap with its Metal1 and contacts runs in the middle of it, at least 0.30 um wide and with NW.e = 0.24 um of well on each side. The ring is a ring and not a sheet, so the collectors of the npn13G2 devices inside stay their own nets.
