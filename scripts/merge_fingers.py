@@ -236,7 +236,8 @@ def merge_file(source, target, drop_dummies=True, title=None):
     if title and original.partition("\n")[0] != title:
         raise MergeError(f"{source}: the first line is not {title!r}, so this is not Magic's netlist")
     text, summary = merge(original, str(source), drop_dummies)
-    header = (f"* merged by scripts/merge_fingers.py from {source}: {summary.mos_in} MOS instances into "
+    shown = source.resolve().relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
+    header = (f"* merged by scripts/merge_fingers.py from {shown}: {summary.mos_in} MOS instances into "
               f"{summary.mos_out}, {summary.dropped} shorted dummies dropped, {summary.kept} other devices "
               f"and every capacitor kept\n")
     target.parent.mkdir(parents=True, exist_ok=True)

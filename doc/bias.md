@@ -58,7 +58,7 @@ Every testbench is generated from benches/bias/*.sp.in by cells/bias/benches.py,
 
 ## Results
 
-Every figure below is from `signoff run build/scratch_bias.toml --only drc,lvs,pex,lef,spec,faults`, on the extracted netlist of the cell (Magic's, capacitance only), on the working tree over commit d7bc22a with the files of this cell uncommitted. The configuration build/scratch_bias.toml (a scratch file, not committed) includes signoff/cells.limits.toml and holds the rows of cells/bias/rows.toml and a [[fault]] entry for the start-up patch. Rows marked (miss) are open.
+Every figure below is from `signoff run signoff/cells.toml` on the tree of commit c26e66e, on the cell's merged post-layout netlist (doc/postlayout.md), where DRC, LVS, pex, LEF and the start-up fault passed. An earlier run of the same rows on Magic's own netlist (a scratch configuration holding only this cell, on the working tree before that commit) gave the same figures to the printed digits. Rows marked (miss) are open.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | Unit |
 |---|---|---|---|---|---|---|---|
