@@ -23,6 +23,9 @@ views:
 	$(PYTHON) cells/bias/schematic.py build/cells/spice
 	$(KLAYOUT) -zz -r cells/bias/layout.py -rd out=build/cells > build/cells_bias.log 2>&1 || { cat build/cells_bias.log; exit 1; }
 	@cat build/cells_bias.log
+	$(PYTHON) cells/cmref/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/cmref/layout.py -rd out=build/cells > build/cells_cmref.log 2>&1 || { cat build/cells_cmref.log; exit 1; }
+	@cat build/cells_cmref.log
 
 gds: views
 
@@ -59,11 +62,13 @@ model:
 	$(PYTHON) -m model.studies all
 
 # OTA SIZING
-# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), sizes/bias.toml, the cell benches and signoff/cells.toml
+# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), sizes/bias.toml, sizes/cmref.toml, the cell benches and signoff/cells.toml
 sizes:
 	$(PYTHON) -m sizing.ota
 	$(PYTHON) -m sizing.bias
 	$(PYTHON) cells/bias/benches.py
+	$(PYTHON) -m sizing.cmref
+	$(PYTHON) cells/cmref/benches.py
 	$(PYTHON) cells/ota/benches.py
 
 # OWN CHECKS ON THE BUILT VIEWS
