@@ -59,6 +59,8 @@ The same run holds the row dc_mismatch, the dc bench over 20 fixed-seed mismatch
 
 The same configuration with `extracted` set to Magic's netlist merged by scripts/merge_fingers.py (16 MOS instances from 57, as the cells sign-off runs it) gave every corner figure to within 0.1 % of the table above. Its mismatch samples spread wider, from -8.05 mV to 8.60 mV, because the merged netlist draws one mismatch per merged device instead of one per finger (doc/postlayout.md).
 
+`signoff run signoff/cells.toml` on the tree of commit 052d498 ran the same rows on the cell's merged post-layout netlist (doc/postlayout.md), which is what CI signs off. Every corner figure agreed with the table above to the printed digits, and the 20 mismatch samples spread from -8.05 mV to 8.60 mV, because the merged netlist draws the width and length mismatch of each merged device once (doc/postlayout.md). That is inside the 10 mV band with 1.4 mV to spare.
+
 The layout is 82.62 um x 103.11 um (8519 um2), ring included.
 
 ## Hand calculations
