@@ -36,7 +36,7 @@ R is 31.54 kOhm at 260 Ohm/sq (heads included), 16 x 1.97 kOhm. The sizing code 
 
 ## Layout
 
-The cell is 84.42 um x 22.64 um (1,912 um2), ring included. It has three rows: the PMOS mirror with the start-up pull-up, the PD inverter PMOS and the PG clamp; the NMOS mirror with MN2, the sense and injector devices and the three PD pull-downs; and the resistor. Each row is a set of CurrentMirror primitives or the Resistor, routed with the OTA's trunk router (Metal2 bars, Metal3 trunks, Metal4 links), and every port is labelled on its Metal3 trunk. The resistor's MINUS head is joined to its own VSS rail, which is strapped into the ring with the other rows' rails.
+The cell is 84.42 um x 22.64 um (1,912 um2), ring included. It has three rows: the PMOS mirror with the start-up pull-up, the PD inverter PMOS and the PG clamp; the NMOS mirror with MN2, the sense and injector devices and the three PD pull-downs; and the resistor. Each row is a set of CurrentMirror primitives or the Resistor, routed with the shared tier placer and trunk router of ancil/route.py (Metal2 bars, Metal3 trunks, Metal4 links), and every port is labelled on its Metal3 trunk. The resistor's MINUS head is joined to its own VSS rail, which is strapped into the ring with the other rows' rails.
 
 `signoff run build/scratch_bias.toml --only drc,lvs,pex,lef,spec,faults` on the working tree over commit d7bc22a (these files not yet committed) passed DRC, LVS, pex and LEF, with 214.2 fF of wiring capacitance. Eight segments of 15 um made the cell 30.32 um high (2,560 um2), so the resistor was split into sixteen. The guard-ring check passed with the cell listed as a substrate ring to VSS.
 

@@ -84,7 +84,7 @@ The loop gain is measured with the loop broken at the FB input. In the sizing ru
 
 ## Layout
 
-One tier holds the eight resistors (the reference divider U1 to U3 and the feedback divider U6 to U4 mirrored about the centre, the nulling resistors at the ends). Below it are the pmos tier (switches, mirror load, output), two nmos tiers (tail, bias mirror and input pair, then the power-down pulls and the decoupling devices) and the Miller CapArray (two capacitors of 4 units of 6 um x 6 um). The tiers are placed and routed by the OTA's tier placer and trunk router (cells/ota/layout.py), which cells/cmref/layout.py loads and gives its own parts. Resistor heads in two tiers would line up, and a trunk from the lower tier would then cross a head of the upper one, so all resistors share one tier. Where a trunk lands on two Metal1 wires of one net less than a landing apart, the layout fills the gap between the two Metal2 landings, which the router leaves at 0.05 um.
+One tier holds the eight resistors (the reference divider U1 to U3 and the feedback divider U6 to U4 mirrored about the centre, the nulling resistors at the ends). Below it are the pmos tier (switches, mirror load, output), two nmos tiers (tail, bias mirror and input pair, then the power-down pulls and the decoupling devices) and the Miller CapArray (two capacitors of 4 units of 6 um x 6 um). The tiers are placed and routed by the shared tier placer and trunk router of ancil/route.py, which the OTAs and the bias cell use as well. Resistor heads in two tiers would line up, and a trunk from the lower tier would then cross a head of the upper one, so all resistors share one tier. Where a trunk lands on two Metal1 wires of one net less than a landing apart, the router draws one Metal2 pad over both landings, because two pads would leave a 0.05 um gap (M2.b).
 
 ## Open items
 
