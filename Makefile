@@ -26,6 +26,9 @@ views:
 	$(PYTHON) cells/cmref/schematic.py build/cells/spice
 	$(KLAYOUT) -zz -r cells/cmref/layout.py -rd out=build/cells > build/cells_cmref.log 2>&1 || { cat build/cells_cmref.log; exit 1; }
 	@cat build/cells_cmref.log
+	$(PYTHON) cells/switches/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/switches/layout.py -rd out=build/cells > build/cells_switches.log 2>&1 || { cat build/cells_switches.log; exit 1; }
+	@cat build/cells_switches.log
 
 gds: views
 
@@ -62,13 +65,15 @@ model:
 	$(PYTHON) -m model.studies all
 
 # OTA SIZING
-# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), sizes/bias.toml, sizes/cmref.toml, the cell benches and signoff/cells.toml
+# regenerates sizes/ota.toml (ngspice gm/ID tables of the kit), sizes/bias.toml, sizes/cmref.toml, sizes/switches.toml, the cell benches and signoff/cells.toml
 sizes:
 	$(PYTHON) -m sizing.ota
 	$(PYTHON) -m sizing.bias
 	$(PYTHON) cells/bias/benches.py
 	$(PYTHON) -m sizing.cmref
 	$(PYTHON) cells/cmref/benches.py
+	$(PYTHON) -m sizing.switches
+	$(PYTHON) cells/switches/benches.py
 	$(PYTHON) cells/ota/benches.py
 
 # OWN CHECKS ON THE BUILT VIEWS

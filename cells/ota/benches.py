@@ -151,7 +151,8 @@ ROWS = (
 OFFSET_SAMPLES = 20
 
 # cells whose benches and rows come from their own generators, and the fragment each writes
-FRAGMENTS = (("bias", ROOT / "cells" / "bias" / "rows.toml"), ("cmref", ROOT / "cells" / "cmref" / "rows.toml"))
+FRAGMENTS = (("bias", ROOT / "cells" / "bias" / "rows.toml"), ("cmref", ROOT / "cells" / "cmref" / "rows.toml"),
+             ("insw", ROOT / "cells" / "switches" / "rows.toml"))
 
 
 def config(sizes):

@@ -38,7 +38,7 @@ sizing/ota.py then sizes the devices from gm/ID tables that sizing/gmid.py extra
 
 ota2 is given ota1's current. At the plan's 200 uA its settling error in the step deck on the schematic was 3.4 % at slow_hot, and the model turns that into 37.6 dB of rejection (39.7 dB with ota1's 0.78 % at the same corner), below the locked 40 dB. Its supply row keeps the plan's share and stands open.
 
-The integrator switches are sized by the same code at slow_cold for an R C of 0.4 ns per branch (two switches in series). The NMOS switch on a summing node needs 0.9 to 9 um. A transmission gate that passes a state or input near VDD/2 is about 122 kOhm um at slow_cold, so a plain gate would need 40 to 420 um of NMOS width. Those switches need a boosted gate drive, which belongs to the switch and block work.
+The integrator switches are sized by the same code at slow_cold for an R C of 0.4 ns per branch (two switches in series). The NMOS switch on a summing node is built from one unit finger of 0.36 um, repeated in proportion to the branch capacitor (1 to 30 fingers, 0.36 to 10.8 um). The unit is sized from the kit's table at its own width, because a narrow finger is more resistive per um than the 1 um device, and the input branches then keep nearly the same R C at every corner (3.49 ps of skew at worst in run delay of doc/switches.md). A transmission gate that passes a state or input near VDD/2 is about 122 kOhm um at slow_cold, so a plain gate would need 40 to 420 um of NMOS width. Those switches need a boosted gate drive, which belongs to the switch and block work.
 
 ## Benches
 
