@@ -71,7 +71,7 @@ Every figure below is from `signoff run signoff/cells.toml` on the tree of commi
 | current with PD high | max 1 | 0.0012 | 0.0031 | 0.0000065 | 0.0515 | 0.00027 | uA |
 | own supply current, PD low | max 20 | 11.09 | 10.95 | 7.04 | 16.90 | 11.25 | uA |
 
-The output-current band is 3 %. The OTA rows were signed off with an ideal 5 uA at every corner, ota1's supply row has 3.2 % left at fast_hot (290.6 uA against 300 uA), and its settling row is already open at slow_hot and fast_hot, so neither direction has room. The outputs meet it at tt and slow_hot only. Over the corners they run from 0.60 to 1.58 times 5 uA, the expected behaviour of a constant-gm reference: I scales as 1/(mu R^2), so it rises with temperature as the mobility falls (about 1.25 times from 27 C to 85 C), and the rppd corners move R by +10 % (wcs) and -10 % (bcs), which moves I by 0.83 and 1.23 times. At fast_hot the OTAs would draw about 1.58 times their design current, because IBP sets their tail and sources. A constant-gm bias holds the NMOS gm, not the current, so the OTA's supply row cannot hold with it. Meeting 3 % over the corners needs a trimmed reference or a current budget in the OTA with room for the spread.
+The output-current band is 3 %. The OTA rows were signed off with an ideal 5 uA at every corner, ota1's supply row has 3.2 % left at fast_hot (290.6 uA against 300 uA), and its settling row is already open at slow_hot and fast_hot, so neither direction has room. The outputs meet it at tt and slow_hot only. Over the corners they run from 0.60 to 1.58 times 5 uA, the expected behaviour of a constant-gm reference: I scales as 1/(mu R^2), so it rises with temperature as the mobility falls (about 1.25 times from 27 C to 85 C), and the rppd corners move R by +10 % (wcs) and -10 % (bcs), which moves I by 0.83 and 1.23 times. At fast_hot the OTAs would draw about 1.58 times their design current, because IBP sets their tail and sources. By arithmetic from the figures above, not from a run, the four OTAs would then take about 4 x 290.6 uA x 1.576 = 1.83 mA, over the modulator's locked 1.5 mA supply row on their own. A constant-gm bias holds the NMOS gm, not the current, so the OTA's supply row cannot hold with it. Meeting 3 % over the corners needs a trimmed reference or a current budget in the OTA with room for the spread.
 
 The own-current row's 20 uA is a third of the plan's 60 uA for bias and common-mode reference together, which leaves 40 uA for the common-mode reference and its buffer. The IBCM output (up to 7.7 uA at fast_hot) is part of those 40 uA.
 
