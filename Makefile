@@ -29,6 +29,11 @@ views:
 	$(PYTHON) cells/switches/schematic.py build/cells/spice
 	$(KLAYOUT) -zz -r cells/switches/layout.py -rd out=build/cells > build/cells_switches.log 2>&1 || { cat build/cells_switches.log; exit 1; }
 	@cat build/cells_switches.log
+	$(KLAYOUT) -zz -r cells/switches/boot_layout.py -rd out=build/cells > build/cells_boot.log 2>&1 || { cat build/cells_boot.log; exit 1; }
+	@cat build/cells_boot.log
+	$(PYTHON) cells/dacsw/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/dacsw/layout.py -rd out=build/cells > build/cells_dacsw.log 2>&1 || { cat build/cells_dacsw.log; exit 1; }
+	@cat build/cells_dacsw.log
 
 gds: views
 
@@ -74,6 +79,7 @@ sizes:
 	$(PYTHON) cells/cmref/benches.py
 	$(PYTHON) -m sizing.switches
 	$(PYTHON) cells/switches/benches.py
+	$(PYTHON) cells/dacsw/benches.py
 	$(PYTHON) cells/ota/benches.py
 
 # OWN CHECKS ON THE BUILT VIEWS

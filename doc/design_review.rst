@@ -26,7 +26,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - Sampling skew between input branches fills the notch (0.2 ns on b2 leaves 23 dB).
      - critical
      - One early-phase net per path, \|D1 - 2D2 + D3\| below 20 ps after extraction, equal R C per branch.
-     - Model part covered: the delay and R C tables of doc/modulator2_model.md (0.2 ns on b2 leaves 23.0 dB, 20 ps of skew 49.1 dB) and tests/test_studies.py. Cell part covered: every input switch and every integrator top-plate switch is sized at its own width for one R C (sizing/switches.py, sizing/ota.py), and the switches_delay bench on the extracted insw reads \|D1 - 2D2 + D3\| of 0.9 to 3.5 ps over the corners (doc/switches.md). Not built yet: the interferer bench and the skew of the block's early-phase routing.
+     - Model part covered: the delay and R C tables of doc/modulator2_model.md (0.2 ns on b2 leaves 23.0 dB, 20 ps of skew 49.1 dB) and tests/test_studies.py. Cell part covered: every input switch and every integrator top-plate switch is sized at its own width for one R C (sizing/switches.py, sizing/ota.py), and the switches_delay bench on the extracted insw reads \|D1 - 2D2 + D3\| of 0.96 to 3.69 ps over the corners with the extracted bootstrap driver (doc/switches.md). Not built yet: the interferer bench and the skew of the block's early-phase routing.
    * - 4
      - The OTA requirements did not close with the planned capacitors and current.
      - critical
@@ -66,12 +66,12 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The slowest switch corner (ss, -40 C, 1.08 V) was not signed off.
      - major
      - slow_cold and fast_hot are locked corners; switches are sized at slow_cold.
-     - Every row of signoff/primitives.toml and signoff/cells.toml runs at the five corners. sizing/ota.py and sizing/switches.py size the integrator and input switches at slow_cold. A plain transmission gate near VDD/2 would need 163 to 362 um of NMOS width for b1 there, so the input switches are bootstrapped NMOS devices (insw and its driver boot, doc/switches.md).
+     - Every row of signoff/primitives.toml and signoff/cells.toml runs at the five corners. sizing/ota.py and sizing/switches.py size the integrator and input switches at slow_cold. A plain transmission gate near VDD/2 would need 163 to 362 um of NMOS width for b1 there, so the input switches are bootstrapped NMOS devices (insw and its driver boot, doc/switches.md). The DAC rail switches (dacsw) are sized at their own width at slow_hot, their worst corner, and hold 100 ps of R C at every corner (doc/dacsw.md).
    * - 12
      - The interferer's third-order product lands on the IF bin.
      - major
      - Wanted tone at 3N/8 + 3 in the interferer bench, im3_at_if_dbc printed, input switches sized for 60 dB.
-     - Model part covered: the third-order product table of doc/modulator2_model.md (the product equals the switch's full-scale HD3). Cell part covered: the switches_im3 bench drives both paths' input branches with the 0 dBFS complex interferer at 28 MHz and reads the product at the IF 88 to 103 dB below it over the corners on the extracted insw, with a second method in tests/test_switches.py (doc/switches.md). Not built yet: the interferer bench of the block.
+     - Model part covered: the third-order product table of doc/modulator2_model.md (the product equals the switch's full-scale HD3). Cell part covered: the switches_im3 bench drives both paths' input branches with the 0 dBFS complex interferer at 28 MHz and reads the product at the IF 86.7 to 102.9 dB below it over the corners on the extracted insw and boot, with a second method in tests/test_switches.py (doc/switches.md). Not built yet: the interferer bench of the block.
    * - 13
      - An I/Q swap in the input paths does not fail SNDR.
      - major

@@ -22,8 +22,9 @@ FINGER_MIN_UM = 0.3        # contact across the finger (SwitchPair)
 GRID_UM = 0.005
 DUMMY_PMOS_UM = 0.3        # the SwitchPair's PMOS, held off; it only has to exist
 
-# Every input and DAC branch gets the same R C through its own input switch, at mid-swing at
-# slow_cold. The top-plate switch of the integrator (sizes/ota.toml) adds its own 0.2 ns.
+# Every input and DAC branch gets the same R C through its own bottom-plate switch, an input switch
+# at mid-swing at slow_cold and a DAC switch at its rail at slow_hot. The top-plate switch of the
+# integrator (sizes/ota.toml) adds its own 0.2 ns.
 TAU_INPUT_S = 0.1e-9
 IM3_TARGET_DBC = 60.0
 IM3_MARGIN_DB = 10.0       # the sizing model leaves out junction capacitance and gate-drive ripple
@@ -35,6 +36,20 @@ GROUPS = {
     "b3": ("b3",),
 }
 DAC = ("a1", "a2", "a2x")
+
+# DAC RAIL SWITCHES
+# A rail switch conducts with its full gate drive and its source on the rail, so the threshold hardly
+# matters and the mobility sets its resistance. slow_hot is therefore its worst corner, not slow_cold,
+# which is the worst for a switch at mid-rail, and it runs the kit's cap_wcs.
+# The plate allowance comes from the first dacsw layout at slow_hot (doc/dacsw.md). The schematic over
+# the hand R C gives the drains, and the extracted cell over the schematic gives the wiring.
+RAIL_CORNER = "slow_hot"
+RAIL_MIM_SCALE = 1.1       # cap_carea of cap_wcs over nominal
+PLATE_WIRING_FF = 3.6      # worst plate, a2xp to VDD
+PLATE_DRAIN_FF_UM = 1.07   # junctions and overlaps per um of device width on the plate, VDD side
+DAC_FINGERS = 1
+DAC_WIDTH_MAX_UM = 20.0
+HELD_OFF_UM = 0.3          # the off device of each rail's SwitchPair, on the plate as well
 
 # BOOTSTRAP
 BOOT_LOAD_RATIO = 8.0      # Cb over the total capacitance the boosted gate node carries
@@ -275,6 +290,56 @@ def boost_design(corner, load_um, own_um):
             "boost_fraction": cb_ff / (cb_ff + load_ff)}
 
 
+def rail_ron(kind, w_um, fingers, corner=RAIL_CORNER):
+    """On-resistance in ohm of an NMOS at VSS or a PMOS at VDD, gate fully on."""
+    corner = gmid.named_corner(corner)
+    rail = 0.0 if kind == "nmos" else corner.vdd
+    return float(gmid.switch_ron(kind, w_um, L_UM, corner.name, np.array([rail]), fingers=fingers)[0])
+
+
+def plate_ff(c_ff, w_n, w_p, fingers=DAC_FINGERS):
+    """Everything a DAC plate carries at the rail corner: the capacitor, the drains and the wiring."""
+    drains = w_n + w_p + 2 * HELD_OFF_UM * fingers
+    return c_ff * RAIL_MIM_SCALE + PLATE_DRAIN_FF_UM * drains + PLATE_WIRING_FF
+
+
+def dac_widths(c_ff, fingers=DAC_FINGERS, ron=rail_ron):
+    """NMOS and PMOS widths of one DAC branch, each the smallest that meets TAU_INPUT_S at its own width.
+
+    Both drains load the plate, so each device is sized again with the other's new width until neither moves.
+    """
+    widths = {"nmos": 1.0, "pmos": 1.0}
+    for _ in range(10):
+        before = dict(widths)
+        for kind in widths:
+            def tau(width):
+                sides = {**widths, kind: width}
+                value = ron(kind, width, fingers) * plate_ff(c_ff, sides["nmos"], sides["pmos"], fingers) * 1e-15
+                if not (math.isfinite(value) and value > 0):
+                    raise SizingError(f"{kind} of {width:g} um gives an R C of {value} s")
+                return value
+            widths[kind] = smallest_width(tau, widths[kind], fingers)
+        if widths == before:
+            return widths["nmos"], widths["pmos"]
+    raise SizingError(f"DAC widths for {c_ff} fF do not settle: {widths}")
+
+
+def smallest_width(tau, width, fingers):
+    """Smallest width on the grid with tau(width) within TAU_INPUT_S, starting from a guess."""
+    step = round(GRID_UM * fingers, 3)
+    least = FINGER_MIN_UM * fingers
+    for _ in range(3):
+        width = max(least, round(snap(width * tau(width) / TAU_INPUT_S / fingers) * fingers, 3))
+
+    # the R C falls as the width grows, so walk up to the first width that meets it, then down
+    while tau(width) > TAU_INPUT_S:
+        width = round(width + step, 3)
+        if width > DAC_WIDTH_MAX_UM:
+            raise SizingError(f"no width up to {DAC_WIDTH_MAX_UM:g} um meets {TAU_INPUT_S * 1e12:g} ps")
+    while width - step >= least - 1e-9 and tau(round(width - step, 3)) <= TAU_INPUT_S:
+        width = round(width - step, 3)
+    return width
+
 
 def size(data=None, ota=None):
     data = load(MODULATOR) if data is None else data
@@ -342,24 +407,22 @@ def size(data=None, ota=None):
             "im3_model_dbc": modelled_im3(resistance, c, r_top, corner.name),
         }
 
-    # DAC: a TG to each rail, only one of its devices conducting
-    rails = np.array([0.0, corner.vdd])
-    result = gmid.switch_op([("nmos", 1.0), ("pmos", 1.0)], L_UM, corner.name, rails)
-    n_rail, p_rail = float(result["ron"][0][0]), float(result["ron"][1][1])
+    # DAC rail switches
     dac = {}
     for name in DAC:
         c_ff = branches[name]["capacitance_ff"]
-        w_n = snap(max(FINGER_MIN_UM, n_rail * c_ff * 1e-15 / TAU_INPUT_S))
-        w_p = snap(max(FINGER_MIN_UM, p_rail * c_ff * 1e-15 / TAU_INPUT_S))
+        w_n, w_p = dac_widths(c_ff)
+        plate = plate_ff(c_ff, w_n, w_p)
+        r_n, r_p = rail_ron("nmos", w_n, DAC_FINGERS), rail_ron("pmos", w_p, DAC_FINGERS)
         w_top, top_fingers, _ = top_switch(ota, name)
-        dac[name] = {"capacitance_ff": c_ff, "w_n": w_n, "w_p": w_p, "fingers": 1,
-                     "tau_vss_ps": n_rail / w_n * c_ff * 1e-3, "tau_vdd_ps": p_rail / w_p * c_ff * 1e-3,
+        dac[name] = {"capacitance_ff": c_ff, "w_n": w_n, "w_p": w_p, "fingers": DAC_FINGERS, "plate_ff": plate,
+                     "ron_vss_ohm": r_n, "ron_vdd_ohm": r_p,
+                     "tau_vss_ps": r_n * plate * 1e-3, "tau_vdd_ps": r_p * plate * 1e-3,
                      "top_nmos_w": w_top, "top_nmos_fingers": top_fingers}
 
     return {"corner": corner, "tg_mid": tg_mid, "tg_at_tau": (tg_at_tau, tg_at_tau_im3),
             "tg_ota": (tg_ota_w, tg_ota_im3), "tg_needed": (tg_needed, tg_needed_im3),
-            "finger": finger, "boot": boot, "boost_v": boost, "rows": rows, "dac": dac,
-            "rail_ron": (n_rail, p_rail)}
+            "finger": finger, "boot": boot, "boost_v": boost, "rows": rows, "dac": dac}
 
 
 # OUTPUT
@@ -369,7 +432,7 @@ def render(result):
     needed = f"{tg_needed:.0f}" if tg_needed else "over 4000"
     boot = result["boot"]
     lines = [f"# Generated by {GENERATOR} (python3 -m sizing.switches); do not edit.",
-             "# Input and DAC sampling switches of modulator2, sized at slow_cold for one R C on every branch.",
+             "# Input and DAC sampling switches of modulator2, one R C on every branch (input at slow_cold, DAC at slow_hot).",
              "",
              "[design]",
              f'corner = "{corner.name}"',
@@ -422,17 +485,21 @@ def render(result):
                   f"tau_top_ps = {row['tau_top_ps']:.2f}  # top-plate switch with the capacitor",
                   f"im3_model_dbc = {row['im3_model_dbc']:.1f}",
                   ""]
-    n_rail, p_rail = result["rail_ron"]
-    lines += ["[dac_rails]",
-              f"nmos_ron_ohm_um = {n_rail:.1f}  # at VSS",
-              f"pmos_ron_ohm_um = {p_rail:.1f}  # at VDD",
+    lines += ["[dac_rails]  # each device at its own width, at the rail corner with everything on the plate",
+              f'corner = "{RAIL_CORNER}"',
+              f"mim_scale = {RAIL_MIM_SCALE:g}",
+              f"plate_wiring_ff = {PLATE_WIRING_FF:g}",
+              f"plate_drain_ff_um = {PLATE_DRAIN_FF_UM:g}  # per um of device width on the plate",
               ""]
     for name, row in result["dac"].items():
         lines += [f"[dac.{name}]",
-                  f"capacitance_ff = {row['capacitance_ff']:.2f}",
+                  f"capacitance_ff = {row['capacitance_ff']:.2f}  # nominal",
                   f"w_n = {row['w_n']:g}",
                   f"w_p = {row['w_p']:g}",
                   f"fingers = {row['fingers']}",
+                  f"plate_ff = {row['plate_ff']:.2f}",
+                  f"ron_vss_ohm = {row['ron_vss_ohm']:.1f}",
+                  f"ron_vdd_ohm = {row['ron_vdd_ohm']:.1f}",
                   f"tau_vss_ps = {row['tau_vss_ps']:.2f}",
                   f"tau_vdd_ps = {row['tau_vdd_ps']:.2f}",
                   f"top_nmos_w = {row['top_nmos_w']:g}  # sizes/ota.toml",

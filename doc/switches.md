@@ -27,7 +27,14 @@ The bootstrap driver (`boot`, schematic in cells/switches/schematic.py) works in
 
 The PMOS devices (XMY, XMZ, XMYG) have their n-well on Y, which is the highest node in both phases. The bottom plate of the MIM capacitor is on the driven node, so the parasitic of that plate does not take part in the charge sharing. The keeper XMZ is long and narrow, so the XMZA pull-down always wins at the start of track.
 
-The boost is VDD times Cb/(Cb + gate load), 0.891 by the sizing code. In the bench the gate sits 1.098 V above the input at tt with the schematic of `insw` and 1.054 V with the extracted one (0.915 and 0.878 of VDD), and moves by 2 and 7 mV over a track phase.
+The boost is VDD times Cb/(Cb + gate load), 0.891 by the sizing code. In the bench the gate sits 1.098 V above the input at tt with the schematic of `insw` and 1.054 V with the extracted one (0.915 and 0.878 of VDD), and moves by 2 and 7 mV over a track phase. With the extracted `boot` as well it sits 1.019 V above the input at tt (0.849 of VDD), 0.929 V at slow_cold and 1.100 V at fast_cold, and moves by up to 13, 11 and 15 mV over a track phase. These last figures are the mean of G - VIN over the second half of every track phase of the u_I P-side driver in the 0 dBFS deck, read by build/boot/probe/read.py from plain ngspice runs on copies of the decks of run boot (build/boot/probe, not committed). The same reading of the schematic deck of run im3 gives 1.052 V at tt, so it agrees with the earlier figure.
+
+The well moves with Y. It sits at VDD while the capacitor charges and rises to VIN plus the boost (0.85 VDD at tt) while the switches track, which with a full-scale input is 1.91 V at tt and 2.08 V at fast_cold and fast_hot (the probe runs above). This has the following consequences:
+
+- The well is an island of its own. Every other n-well on another net (VDD in any neighbour) must stay 1.8 um (NW.b1) away from it.
+- Its junction to the substrate is always reverse biased, by up to the figure above. The junction capacitance loads Y and so takes its share of the boost, together with the wiring on Y.
+- The p+ diffusions in the well (VDD at XMY, Z and G) stay below Y, with one exception. At the start of hold X is pulled to VSS and Y falls to about the boost before XMY recharges it, so XMY's drain at VDD is forward biased for a moment by up to 0.31 V at tt, 0.35 V at slow_cold and 0.32 V at the fast corners. That is well short of diode conduction.
+- XMY is off during track with Y - VDD across its channel, at most 0.71 V at tt and 0.76 V at the fast corners. XMZ and XMYG see the capacitor's voltage, and the NMOS devices with their gate on G (XMXV, XMZB and every switch in `insw`) see the boost from gate to channel while the gate is up to 2.08 V above their bulk. The sign-off does not check device voltages, and we have measured only Y and G - VIN.
 
 ## Sizing
 
@@ -51,7 +58,7 @@ The top-plate switch of every branch belongs to the integrator, and sizing/ota.p
 
 These switches were first scaled from the resistance of a 1 um device (1.75, 0.6 and 0.3 um, one finger each). A narrow device is more resistive per um, so b2 and b3 came out at 221 and 241 ps against 179 ps for b1, which alone gave 22.5 ps of skew at slow_cold.
 
-The DAC branches switch their bottom plates to the rails, where only one device of a gate conducts. They are sized for the same 0.1 ns at slow_cold (NMOS 850.9 Ohm um at VSS, PMOS 2406.5 Ohm um at VDD): a1 0.57 um NMOS and 1.605 um PMOS, a2 and a2x 0.39 um and 1.095 um. They are not drawn yet.
+The DAC branches switch their bottom plates to the rails, where only one device of a gate conducts. They are sized for the same 0.1 ns, but at slow_hot, where a switch at the rail is slowest, each device at its own width with the cap_wcs capacitor and an allowance for the drains and wiring on its plate: a1 0.825 um NMOS and 2.27 um PMOS, a2 and a2x 0.6 um and 1.57 um. The cell `dacsw` draws them (doc/dacsw.md).
 
 ## Cells and ports
 
@@ -78,7 +85,7 @@ A negative branch (bf2, bk2, and b3 of the I path) takes its P bottom plate from
 
 ## Layout
 
-cells/switches/layout.py stacks eight SwitchPair rows, the P side over the N side, each row a pair of branches that share an input side and so a gate (b1, b2, b2x, b3; the second half of b3 is a spare with both ends on the input). The innermost gates of every row line up whatever the finger count, so the input trunks run on Metal3 straight over them and drop onto the A bars with Via2, and the gate trunk runs at the centre line. Outputs stay on the rows' Metal2 bars, where the top cell labels them. The cell is 12.92 um x 48.32 um (624 um2) inside one SubstrateRing. `boot` has no layout yet.
+cells/switches/layout.py stacks eight SwitchPair rows, the P side over the N side, each row a pair of branches that share an input side and so a gate (b1, b2, b2x, b3; the second half of b3 is a spare with both ends on the input). The innermost gates of every row line up whatever the finger count, so the input trunks run on Metal3 straight over them and drop onto the A bars with Via2, and the gate trunk runs at the centre line. Outputs stay on the rows' Metal2 bars, where the top cell labels them. The cell is 12.92 um x 48.32 um (624 um2) inside one SubstrateRing.
 
 | check | result | run |
 |---|---|---|
@@ -86,16 +93,32 @@ cells/switches/layout.py stacks eight SwitchPair rows, the P side over the N sid
 | substrate ring | pass, contacts on every side | `python3 scripts/ring_check.py` on a ring list with the insw entry |
 | merged netlist | 120 MOS instances into 32 (32 shorted dummies dropped), 58.0 fF of wiring kept | `scripts/merge_fingers.py` on `signoff extract` |
 
+cells/switches/boot_layout.py draws `boot` in three tiers, which ancil/route.py places and routes as it does the OTA, bias and cmref cells. Every MOS is a CurrentMirror row of one device with its end dummies.
+
+- The three PMOS (XMYG, XMZ, XMY from left to right) are rows whose supply port is wired to Y, so their sources, dummies, n-well ties and rails are all on Y. The script fills the n-well across the gaps between them, which makes one well of 14.06 um x 3.15 um (41.0 um2) on Y and no other well in the cell. It keeps 3.81 um from the sides of the cell and 1.74 um from its top edge.
+- The five NMOS form four rows beneath (XMZA, XMZB with XMXV, XMX with XMG1, XMG2). Each pair shares its source, X for the first and VSS for the second, where XMXV is taken with X as its source.
+- The boost capacitor is the kit's cmim PCell, placed on its own at the bottom, because CapArray needs at least two capacitors and draws a dummy ring. Its top plate leaves through a TopMetal1 stub and one TopVia1, its bottom plate through a Metal5 tab, and each comes down through a stacked Via4, Via3 and Via2 to a Metal2 bar above the plate. The top plate's bar may only be extended to the left and the bottom plate's only to the right, so neither trunk can reach the other plate's via stack.
+
+Of all the orders of the parts within the tiers that route, the one drawn needs within 2 % of the least trunk and link metal. The NMOS tier sets the width, and the cell is 21.68 um x 28.90 um (626.6 um2) inside one SubstrateRing.
+
+| check | result | run |
+|---|---|---|
+| DRC, LVS, extraction, LEF | pass, 27.6 fF of wiring | `signoff run build/scratch_boot.toml --only drc,lvs,pex,lef` |
+| substrate ring | pass, 57, 57, 76 and 76 contacts (bottom, top, left, right) | `python3 scripts/ring_check.py build/boot/rings.toml`, a ring list with the boot entry |
+| merged netlist | 23 MOS instances into 9 (14 shorted dummies dropped), the capacitor and 27.6 fF of wiring kept | `scripts/merge_fingers.py` on `signoff extract` |
+
+Neither `boot` nor its script is in the committed sign-off yet (see Open points).
+
 ## Benches
 
-Both benches come from benches/switches/sampling.sp.in through cells/switches/benches.py. They drive `insw` for u_I and for u_Q with a complex tone at 28 MHz (I a cosine and Q a sine, differential about VDD/2), feed the four `boot` drivers from their schematic, and build every input branch of both paths with its capacitor and its top-plate switch (a real NMOS of sizes/ota.toml's width and finger count on the early phase, 0.5 ns ahead of the input switches). The charge transfer and the integrator's virtual ground are ideal stand-ins in the bench, and each branch's differential charge is integrated once per clock. The record is 32 clocks at 32 MHz after 2 dropped, with a 20 ps step limit. benches/switches/post.py reads the record from the run folder and fails, printing no figure, on a missing, short or garbled file.
+Both benches come from benches/switches/sampling.sp.in through cells/switches/benches.py. They drive `insw` for u_I and for u_Q with a complex tone at 28 MHz (I a cosine and Q a sine, differential about VDD/2), feed the four `boot` drivers from their schematic (signoff drops that copy and uses the extracted netlist once `boot` is listed as a cell), and build every input branch of both paths with its capacitor and its top-plate switch (a real NMOS of sizes/ota.toml's width and finger count on the early phase, 0.5 ns ahead of the input switches). The charge transfer and the integrator's virtual ground are ideal stand-ins in the bench, and each branch's differential charge is integrated once per clock. The record is 32 clocks at 32 MHz after 2 dropped, with a 20 ps step limit. benches/switches/post.py reads the record from the run folder and fails, printing no figure, on a missing, short or garbled file.
 
 - switches_im3 (0 dBFS). For each group (b1, b2, b3) the charges of both paths form one complex record, and im3 is the FFT bin at 3N/8 (12 MHz) below the bin at 7N/8 (28 MHz). Because of the STF at the IF, the input-referred product is a weighted mean of the groups' products (weights 1, 2 and 1), so the worst group is printed as im3_at_if_dbc.
 - switches_delay (-20 dBFS). The delay of each branch is the phase lag of its 28 MHz bin behind the input at the instant the early phase crosses half the supply. Three reference branches with an ideal input connection and the same capacitors and top-plate switches give the top-plate part, so rc is a branch's delay minus its reference, the R C of the input switch with its capacitor. skew is |D1 - 2D2 + D3| of each path, with each group's delay the mean of its branches.
 
 ## Results
 
-Every run named here is `signoff sim`, and none is committed. The runs delay, delay_365 and im3 are in build/topplate/runs/RUN and use signoff/cells.toml, where the extracted `insw` is the merged netlist of `make extracted` (doc/postlayout.md). The other runs are in build/switches/runs/RUN and use the scratch configuration above, where extracted means Magic's netlist of `insw`. Those earlier runs have the top-plate switches scaled from a 1 um device (see Sizing), except proposal_delay_a and proposal_delay_b. Both netlists are capacitance only, and `boot` is a schematic in every run.
+Every run named here is `signoff sim`, and none is committed. The runs delay, delay_365 and im3 are in build/topplate/runs/RUN and use signoff/cells.toml, where the extracted `insw` is the merged netlist of `make extracted` (doc/postlayout.md). The other runs are in build/switches/runs/RUN and use the scratch configuration above, where extracted means Magic's netlist of `insw`. Those earlier runs have the top-plate switches scaled from a 1 um device (see Sizing), except proposal_delay_a and proposal_delay_b. Both netlists are capacitance only, and `boot` is a schematic in every run except run boot (below).
 
 ### Product at the IF
 
@@ -127,6 +150,30 @@ The columns are the I path, and the Q path agrees to 0.01 ps. The skew row (20 p
 
 With the top-plate switches scaled from a 1 um device the skew was 11.80 (tt), 16.65 (slow_hot), 21.75 (slow_cold), 7.99 (fast_hot) and 8.78 (fast_cold) ps (runs delay_pex_tt, delay_pex_d and delay_pex_c), so the row failed at slow_cold. A unit finger of 0.365 um (2.13, 0.73 and 0.365 um, 197 to 198 ps) read 1.58, 3.22, 3.43, 1.12 and 0.90 ps, the same to the last digit on Magic's netlist (runs proposal_delay_a and proposal_delay_b) and on the merged one (run delay_365). The merge therefore does not move this figure.
 
+### With the extracted boot
+
+Run boot is `signoff sim build/scratch_boot_cells.toml switches_im3 switches_delay --corner tt,slow_hot,slow_cold,fast_hot,fast_cold --out build/boot/runs/sim -j 3`. The configuration is signoff/cells.toml with `boot` added to the cells list, so the extracted netlist of every cell is the merged one in build/merged. That of `boot` is Magic's netlist from `signoff extract` merged by scripts/merge_fingers.py, and that of `insw` is the one of `make extracted` above, from a layout that is unchanged (XOR against a fresh build).
+
+| corner | b1 | b2 | b3 | im3_at_if_dbc | against run im3 (dB) |
+|---|---|---|---|---|---|
+| tt | 95.69 | 95.74 | 95.54 | 95.54 | -3.88 |
+| slow_hot | 89.83 | 89.90 | 89.71 | 89.71 | -3.08 |
+| slow_cold | 86.79 | 86.85 | 86.68 | 86.68 | -3.02 |
+| fast_hot | 103.1 | 103.2 | 102.9 | 102.9 | +0.4 |
+| fast_cold | 100.7 | 100.7 | 100.5 | 100.5 | -2.2 |
+
+| corner | rc b1 / b2 / b3 (ps) | reference b1 / b2 / b3 (ps) | delay b1 / b2 / b3 (ps) | skew I, Q (ps) |
+|---|---|---|---|---|
+| tt | 69.24 / 69.04 / 69.70 | 135.0 / 134.5 / 134.9 | 204.3 / 203.6 / 204.6 | 1.684, 1.683 |
+| slow_hot | 110.5 / 110.0 / 111.0 | 217.8 / 216.6 / 217.3 | 328.3 / 326.6 / 328.4 | 3.436, 3.435 |
+| slow_cold | 113.3 / 112.8 / 113.8 | 243.5 / 242.2 / 243.0 | 356.9 / 355.0 / 356.8 | 3.690, 3.690 |
+| fast_hot | 55.92 / 55.82 / 56.37 | 101.8 / 101.5 / 101.8 | 157.8 / 157.4 / 158.1 | 1.179, 1.175 |
+| fast_cold | 48.76 / 48.69 / 49.17 | 96.86 / 96.62 / 96.80 | 145.6 / 145.3 / 146.0 | 0.962, 0.958 |
+
+The delay columns are bf1, bf2 and b3 of the I path, and the Q path agrees to 0.01 ps. Every row still holds. The product at the IF is at worst 86.68 dB (row 60 dB) and the skew at worst 3.69 ps (row 20 ps), both at slow_cold.
+
+The extracted driver lowers the boost from 1.052 V to 1.019 V at tt (see Circuit), so every input switch is more resistive. rc grows by 5.5 ps at tt and by 13.3 ps at slow_cold, where it is now 13 % above the 100 ps that the switches were sized for, and the product falls by 3 to 4 dB at tt and at the slow corners and by 2.2 dB at fast_cold (fast_hot gains 0.4 dB). The references do not move, and the skew moves by 0.2 ps at most, because all branches lose the same boost. The likely cause is what the schematic lacks on Y and G. The extracted cell adds 4.1 fF from Y to VSS, 2.7 fF between Y and G and 1.4 fF from G to VSS, besides the junctions of the drawn devices.
+
 ## Second method
 
 tests/test_switches.py feeds the kit's resistance table of each sized switch, with the design boost, into the numerical track-and-hold of sizing/switches.py and compares the product of each group with the bench's record at tt and slow_cold (copied to tests/cases/switches). The sampler itself is held to a hand calculation: for R = R0(1 + b x^2) the product is b R0 C A^2 omega / 16, and the test reads it to 0.3 dB with either sign of b, and a linear R gives a lag of atan(omega R C)/omega.
@@ -146,8 +193,9 @@ The same test file holds the top-plate sizing of sizing/ota.py to a stand-in res
 
 ## Open points
 
-- `boot` has no layout. Its devices are not SwitchPair-shaped (PMOS wells on the boosted node), so they need a primitive or a drawn cell. Until then every figure here uses its schematic, and the extracted `insw` already costs about 4 % of the boost (1.054 V against 1.098 V at tt).
+- The extracted `boot` costs 3 % of the boost at tt on top of the 4 % that the extracted `insw` costs, and leaves rc 13 % above its sizing target at slow_cold. The rows hold with a wide margin, but sizing/switches.py still assumes the design boost of 0.891 VDD. A larger capacitor, or less wiring on Y and G, would win some of it back.
+- The well on Y is 1.74 um from the top edge of `boot`. The 1.8 um to a VDD well of a neighbour (NW.b1) is left to the block. The substrate ring and its clearance in every other cell so far cover it.
 - The top-plate switches exist only in sizes/ota.toml and in these benches. The skew holds only if the integrator's layout keeps each of them as its number of 0.36 um unit fingers (`top_finger_um` and `top_nmos_fingers`).
 - SwitchPair has no NMOS-only form, so every input switch carries a held-off PMOS (0.3 um a finger) and its junctions.
-- The DAC switches are sized but not drawn.
+- The DAC switches are drawn in their own cell, dacsw (doc/dacsw.md).
 - The early-phase net and its routing belong to the clock generator and the block; these benches open every top plate at exactly the same instant.
