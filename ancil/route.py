@@ -481,33 +481,21 @@ def build(name, tiers, ports, out, header, pairs=(), attach=None):
     place_links(top, nets, links)
 
     # SUBSTRATE RING, VSS RAILS STRAPPED INTO IT
-    b = top.bbox()
-    x1, y1, x2, y2 = (v * tech.DBU for v in (b.left, b.bottom, b.right, b.top))
-    ring = SubstrateRing(name=f"{name}_ring", inner_w=tech.snap(x2 - x1 + 2 * RING_CLEARANCE),
-                         inner_h=tech.snap(y2 - y1 + 2 * RING_CLEARANCE))
-    edge = ring.margin + ring.width
-    rx, ry = tech.snap(x1 - RING_CLEARANCE - edge), tech.snap(y1 - RING_CLEARANCE - edge)
-    ring_cell = layout.create_cell(ring.name)
-    ring.draw_into(ring_cell, 0.0, 0.0)
-    place(top, ring_cell, rx, ry)
-    inner_left = tech.snap(rx + ring.margin + ring.width / 2)
-    inner_right = tech.snap(rx + ring.outer[0] - ring.margin - ring.width / 2)
+    ring = Ring(layout, top, name)
     for rail in vss_rails:
         y_low, y_high = tech.snap(rail.y - rail.height / 2), tech.snap(rail.y + rail.height / 2)
-        box(top, "Metal1", inner_left, y_low, rail.x1 + 0.05, y_high)
-        box(top, "Metal1", rail.x2 - 0.05, y_low, inner_right, y_high)
+        ring.strap(y_low, y_high, rail.x1 + 0.05, rail.x2 - 0.05)
     if caps is not None:
         part, _, _, _, (ax1, ay1, ax2, ay2) = caps
         rail = part.cap.layout_plan.rail
         for step in range(1, 4):
             yy = tech.snap(ay1 + (ay2 - ay1) * step / 4)
-            box(top, "Metal1", inner_left, yy - 0.5, ax1 + rail / 2, yy + 0.5)
-            box(top, "Metal1", ax2 - rail / 2, yy - 0.5, inner_right, yy + 0.5)
+            ring.strap(yy - 0.5, yy + 0.5, ax1 + rail / 2, ax2 - rail / 2)
 
     # PORT LABELS
     for port in ports:
         if port == "VSS":
-            label(top, "Metal1", "VSS", inner_left, tech.snap(ry + ring.outer[1] / 2))
+            ring.label_vss()
             continue
         if port not in nets:
             raise LayoutError(f"{name}: port {port} has no wire")
@@ -515,7 +503,39 @@ def build(name, tiers, ports, out, header, pairs=(), attach=None):
         low, high = net.span
         label(top, "Metal3", port, net.x, tech.snap((low + high) / 2))
 
-    # ORIGIN, BOUNDARY AND VIEWS
+    return write_views(layout, top, out, header, ports)
+
+
+# SUBSTRATE RING AND VIEWS
+class Ring:
+    """SubstrateRing placed RING_CLEARANCE outside everything drawn in top so far."""
+
+    def __init__(self, layout, top, name):
+        b = top.bbox()
+        x1, y1, x2, y2 = (v * tech.DBU for v in (b.left, b.bottom, b.right, b.top))
+        ring = SubstrateRing(name=f"{name}_ring", inner_w=tech.snap(x2 - x1 + 2 * RING_CLEARANCE),
+                             inner_h=tech.snap(y2 - y1 + 2 * RING_CLEARANCE))
+        edge = ring.margin + ring.width
+        self.x, self.y = tech.snap(x1 - RING_CLEARANCE - edge), tech.snap(y1 - RING_CLEARANCE - edge)
+        cell = layout.create_cell(ring.name)
+        ring.draw_into(cell, 0.0, 0.0)
+        place(top, cell, self.x, self.y)
+        self.top, self.ring = top, ring
+        self.inner_left = tech.snap(self.x + ring.margin + ring.width / 2)
+        self.inner_right = tech.snap(self.x + ring.outer[0] - ring.margin - ring.width / 2)
+
+    def strap(self, y_low, y_high, left_end, right_start):
+        """Metal1 from the ring's left side to left_end and from right_start to its right side."""
+        box(self.top, "Metal1", self.inner_left, y_low, left_end, y_high)
+        box(self.top, "Metal1", right_start, y_low, self.inner_right, y_high)
+
+    def label_vss(self):
+        label(self.top, "Metal1", "VSS", self.inner_left, tech.snap(self.y + self.ring.outer[1] / 2))
+
+
+def write_views(layout, top, out, header, ports):
+    """Move the origin to the lower left, draw the boundary and write the GDS and LEF; width and height in um."""
+    name = top.name
     b = top.bbox()
     top.transform(kdb.Trans(-b.left, -b.bottom))
     b = top.bbox()

@@ -2,11 +2,9 @@
 
 import argparse
 import math
-import sys
-import tomllib
 from pathlib import Path
 
-from ancil import tech
+from ancil import generate, tech
 from ancil.primitives.resistor import HEAD_OHM_UM, SHEET_OHM, WIDTH_GROWTH, Resistor
 from sizing import gmid
 
@@ -53,10 +51,10 @@ class SizingError(ValueError):
 
 
 def ota_unit_current():
+    sizes = generate.read_toml(OTA_SIZES, SizingError)
     try:
-        with open(OTA_SIZES, "rb") as handle:
-            return float(tomllib.load(handle)["bias"]["ibias_ua"]) * 1e-6
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        return float(sizes["bias"]["ibias_ua"]) * 1e-6
+    except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{OTA_SIZES}: no [bias] ibias_ua ({error})") from error
 
 
@@ -85,11 +83,11 @@ def _interp_log(x, xs, ys):
 
 def ota_loads(current):
     """Voltage at an IB output (the OTA's NMOS unit diode) and at an IBP output (VDD less its PMOS diode)."""
+    sizes = generate.read_toml(OTA_SIZES, SizingError)
     try:
-        with open(OTA_SIZES, "rb") as handle:
-            device = tomllib.load(handle)["ota"]["ota1"]["device"]
+        device = sizes["ota"]["ota1"]["device"]
         n, p = device["nmos_unit"], device["pmos_unit"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except KeyError as error:
         raise SizingError(f"{OTA_SIZES}: no OTA unit devices ({error})") from error
     vdd = gmid.named_corner(DESIGN_CORNER).vdd
     v_ib = point_at("nmos", n["l"], n["w"], n["ng"], current)["vgs"]
@@ -210,19 +208,8 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="fail if sizes/bias.toml differs from the output")
     args = parser.parse_args(argv)
     text = render(size())
-    if args.check:
-        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
-            print(f"{OUTPUT.relative_to(ROOT)} differs from {GENERATOR}; run python3 -m sizing.bias", file=sys.stderr)
-            return 1
-        return 0
-    OUTPUT.write_text(text)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
-    return 0
+    return generate.write_or_check({OUTPUT: text}, ROOT, args.check, "python3 -m sizing.bias")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SizingError, gmid.SimulationError, ValueError) as error:
-        print(f"sizing: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, (SizingError, gmid.SimulationError, ValueError), "sizing")

@@ -2,13 +2,13 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from ancil import generate  # noqa: E402
 from ancil.primitives.resistor import Resistor  # noqa: E402
 
 MODULATOR = ROOT / "sizes" / "modulator2.toml"
@@ -64,11 +64,7 @@ class SizingError(ValueError):
 
 
 def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
+    return generate.read_toml(path, SizingError)
 
 
 def switched_load(modulator, ota):
@@ -159,19 +155,8 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="fail if sizes/cmref.toml differs from the output")
     args = parser.parse_args(argv)
     text = render(load(MODULATOR), load(OTA))
-    if args.check:
-        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
-            print(f"{OUTPUT.relative_to(ROOT)} differs from {GENERATOR}; run python3 -m sizing.cmref", file=sys.stderr)
-            return 1
-        return 0
-    OUTPUT.write_text(text)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
-    return 0
+    return generate.write_or_check({OUTPUT: text}, ROOT, args.check, "python3 -m sizing.cmref")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SizingError as error:
-        print(f"sizing: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, SizingError, "sizing")

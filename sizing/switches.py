@@ -3,11 +3,11 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from ancil import generate
 from sizing import gmid
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,11 +71,7 @@ class SizingError(ValueError):
 
 
 def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from error
+    return generate.read_toml(path, SizingError)
 
 
 def branch_table(data):
@@ -517,14 +513,7 @@ def main(argv=None):
     except (SizingError, gmid.SimulationError, gmid.CacheError, ValueError) as error:
         print(f"switches: {error}", file=sys.stderr)
         return 1
-    if args.check:
-        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
-            print(f"{OUTPUT.relative_to(ROOT)} differs from {GENERATOR}; run python3 -m sizing.switches", file=sys.stderr)
-            return 1
-        return 0
-    OUTPUT.write_text(text)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
-    return 0
+    return generate.write_or_check({OUTPUT: text}, ROOT, args.check, "python3 -m sizing.switches")
 
 
 if __name__ == "__main__":

@@ -3,12 +3,15 @@
     python3 cells/bias/benches.py [--check]
 """
 
-import string
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ancil import generate  # noqa: E402
+
 TEMPLATES = ROOT / "benches" / "bias"
 SIZES = ROOT / "sizes" / "bias.toml"
 OTA_SIZES = ROOT / "sizes" / "ota.toml"
@@ -45,11 +48,7 @@ class BenchError(ValueError):
 
 
 def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from error
+    return generate.read_toml(path, BenchError)
 
 
 def outputs(sizes):
@@ -111,7 +110,7 @@ def settle_lines(ports, stop):
 
 
 def render(template, values):
-    return string.Template((TEMPLATES / template).read_text()).substitute(values)
+    return generate.substitute(TEMPLATES / template, values)
 
 
 def benches(sizes, ota):
@@ -198,31 +197,16 @@ def rows(sizes):
     return "\n".join(lines)
 
 
-def main(argv):
-    check = argv == ["--check"]
-    if argv and not check:
-        print("usage: python3 cells/bias/benches.py [--check]", file=sys.stderr)
-        return 2
+def generated():
     sizes, ota = load(SIZES), load(OTA_SIZES)
     files = {OUT / f"{name}.sp": text for name, text in benches(sizes, ota).items()}
     files[ROWS] = rows(sizes)
-    stale = []
-    for path, text in files.items():
-        if check:
-            if not path.is_file() or path.read_text() != text:
-                stale.append(str(path.relative_to(ROOT)))
-        else:
-            path.write_text(text)
-            print(f"wrote {path.relative_to(ROOT)}")
-    if stale:
-        print(f"out of date, run python3 {GENERATOR}: {', '.join(stale)}", file=sys.stderr)
-        return 1
-    return 0
+    return files
+
+
+def main(argv):
+    return generate.generator_main(argv, generated, ROOT, f"python3 {GENERATOR}")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except BenchError as error:
-        print(f"benches: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, BenchError, "benches")

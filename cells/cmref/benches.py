@@ -8,12 +8,17 @@ import string
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ancil import generate  # noqa: E402
+
 # cells/ota has a schematic.py too, so the sibling is loaded under a name of its own
 _spec = importlib.util.spec_from_file_location("cmref_schematic", Path(__file__).with_name("schematic.py"))
 schematic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(schematic)
 
-ROOT = Path(__file__).resolve().parent.parent.parent
 TEMPLATES = ROOT / "benches" / "cmref"
 SIZES = ROOT / "sizes" / "cmref.toml"
 OUT = ROOT / "benches"
@@ -137,24 +142,8 @@ def outputs():
 
 
 def main(argv):
-    files = outputs()
-    if argv == ["--check"]:
-        stale = [path for path, text in files.items() if not path.is_file() or path.read_text() != text]
-        for path in stale:
-            print(f"{path.relative_to(ROOT)} differs from {GENERATOR}", file=sys.stderr)
-        return 1 if stale else 0
-    if argv:
-        print("usage: python3 cells/cmref/benches.py [--check]", file=sys.stderr)
-        return 2
-    for path, text in files.items():
-        path.write_text(text)
-        print(f"wrote {path.relative_to(ROOT)}")
-    return 0
+    return generate.generator_main(argv, outputs, ROOT, f"python3 {GENERATOR}")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except BenchError as error:
-        print(f"benches: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, BenchError, "benches")

@@ -5,12 +5,14 @@
 
 import importlib.util
 import math
-import string
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ancil import generate  # noqa: E402
 
 # loaded by path, because the other cells' generators are also named schematic
 _spec = importlib.util.spec_from_file_location("dacsw_schematic", ROOT / "cells" / "dacsw" / "schematic.py")
@@ -44,11 +46,7 @@ class BenchError(ValueError):
 
 
 def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from error
+    return generate.read_toml(path, BenchError)
 
 
 def loads(modulator):
@@ -156,7 +154,7 @@ def render(modulator=None, ota=None):
         "ports": " ".join((*schematic.PLATES, *schematic.GATES)), "loads": "\n".join(load_lines(modulator)),
         "step": f"{STEP_PS:g}", "stop": f"{STOP:g}", "measures": "\n".join(measure_lines(turn_on)),
     }
-    return string.Template(TEMPLATE.read_text()).substitute(values)
+    return generate.substitute(TEMPLATE, values)
 
 
 def target_ps(switches=None):
@@ -191,29 +189,13 @@ def rows(switches=None):
         ""])
 
 
+def generated():
+    return {BENCH: render(), ROWS: rows()}
+
+
 def main(argv):
-    check = argv == ["--check"]
-    if argv and not check:
-        print(f"usage: python3 {GENERATOR} [--check]", file=sys.stderr)
-        return 2
-    files = {BENCH: render(), ROWS: rows()}
-    stale = []
-    for path, text in files.items():
-        if check:
-            if not path.is_file() or path.read_text() != text:
-                stale.append(str(path.relative_to(ROOT)))
-        else:
-            path.write_text(text)
-            print(f"wrote {path.relative_to(ROOT)}")
-    if stale:
-        print(f"stale, run python3 {GENERATOR}: {', '.join(stale)}", file=sys.stderr)
-        return 1
-    return 0
+    return generate.generator_main(argv, generated, ROOT, f"python3 {GENERATOR}")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (BenchError, schematic.SchematicError) as error:
-        print(f"benches: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, (BenchError, schematic.SchematicError), "benches")

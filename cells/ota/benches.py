@@ -11,6 +11,11 @@ from pathlib import Path
 import schematic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ancil import generate  # noqa: E402
+
 TEMPLATES = ROOT / "benches" / "ota"
 SIZES = ROOT / "sizes" / "ota.toml"
 MODULATOR = ROOT / "sizes" / "modulator2.toml"
@@ -207,24 +212,8 @@ def outputs():
 
 
 def main(argv):
-    files = outputs()
-    if argv == ["--check"]:
-        stale = [path for path, text in files.items() if not path.is_file() or path.read_text() != text]
-        for path in stale:
-            print(f"{path.relative_to(ROOT)} differs from {GENERATOR}", file=sys.stderr)
-        return 1 if stale else 0
-    if argv:
-        print("usage: python3 cells/ota/benches.py [--check]", file=sys.stderr)
-        return 2
-    for path, text in files.items():
-        path.write_text(text)
-        print(f"wrote {path.relative_to(ROOT)}")
-    return 0
+    return generate.generator_main(argv, outputs, ROOT, f"python3 {GENERATOR}")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except BenchError as error:
-        print(f"benches: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, BenchError, "benches")

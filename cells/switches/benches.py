@@ -3,12 +3,15 @@
     python3 cells/switches/benches.py [--check]
 """
 
-import string
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ancil import generate  # noqa: E402
+
 TEMPLATE = ROOT / "benches" / "switches" / "sampling.sp.in"
 MODULATOR = ROOT / "sizes" / "modulator2.toml"
 OTA = ROOT / "sizes" / "ota.toml"
@@ -47,11 +50,7 @@ class BenchError(ValueError):
 
 
 def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from error
+    return generate.read_toml(path, BenchError)
 
 
 def sample_instant():
@@ -142,7 +141,7 @@ def render(bench, modulator=None, ota=None):
         "outputs_i": outputs("I"), "outputs_q": outputs("Q"),
         "branches": body, "vectors": " ".join(vectors),
     }
-    return string.Template(TEMPLATE.read_text()).substitute(values)
+    return generate.substitute(TEMPLATE, values)
 
 
 def rows():
@@ -181,30 +180,15 @@ def rows():
     return "\n".join(lines)
 
 
-def main(argv):
-    check = argv == ["--check"]
-    if argv and not check:
-        print("usage: python3 cells/switches/benches.py [--check]", file=sys.stderr)
-        return 2
+def generated():
     files = {ROOT / "benches" / f"switches_{bench}.sp": render(bench) for bench in BENCHES}
     files[ROWS] = rows()
-    stale = []
-    for path, text in files.items():
-        if check:
-            if not path.is_file() or path.read_text() != text:
-                stale.append(str(path.relative_to(ROOT)))
-        else:
-            path.write_text(text)
-            print(f"wrote {path.relative_to(ROOT)}")
-    if stale:
-        print(f"stale, run python3 {GENERATOR}: {', '.join(stale)}", file=sys.stderr)
-        return 1
-    return 0
+    return files
+
+
+def main(argv):
+    return generate.generator_main(argv, generated, ROOT, f"python3 {GENERATOR}")
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except BenchError as error:
-        print(f"benches: {error}", file=sys.stderr)
-        sys.exit(1)
+    generate.run(main, BenchError, "benches")

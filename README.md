@@ -31,7 +31,7 @@ Both run from the repository root with `PDK_ROOT` pointing at the process kits (
 
 | Path | Contents |
 |---|---|
-| ancil/ | technology data, the primitive base class, LEF writer, build script, example instances, the tier placer and trunk router of the cell layouts (route.py) |
+| ancil/ | technology data, the primitive base class, LEF writer, build script, example instances, the tier placer and trunk router of the cell layouts (route.py), the shared code of the generators (generate.py) |
 | ancil/primitives/ | CapArray, SwitchPair, DiffPair, CurrentMirror, NpnPair, Resistor, SubstrateRing and Ringed, BuriedRing and Buried |
 | model/ | numpy model of the second-order modulator: NTF and STF, loop synthesis, behavioural simulation, the spectrum routine, studies |
 | sizing/ | sizing of the OTAs, the bias generator, the common-mode reference and the input switches, from gm/ID and switch tables that ngspice extracts from the kit (`python3 -m sizing.gmid`) |
