@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -7,19 +6,13 @@ from pathlib import Path
 
 import pytest
 
+import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_script(name, path):
-    # cells/ota has a benches.py too, so the bias scripts are loaded under names of their own
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-benches = load_script("bias_benches", ROOT / "cells" / "bias" / "benches.py")
-plot_startup = load_script("bias_plot_startup", ROOT / "cells" / "bias" / "plot_startup.py")
+benches = kit.load_script("bias_benches", ROOT / "cells" / "bias" / "benches.py")
+plot_startup = kit.load_script("bias_plot_startup", ROOT / "cells" / "bias" / "plot_startup.py")
 
 RELEASE_NS = 100.0
 STOP_NS = 1000.0

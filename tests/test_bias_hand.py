@@ -1,15 +1,13 @@
 """The bias reference current at tt on the schematic against the constant-gm hand value."""
 
-import importlib.util
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBES = {"gm1": "@n.xdut.xmn1.nsg13_lv_nmos[gm]", "id1": "@n.xdut.xmn1.nsg13_lv_nmos[ids]",
@@ -27,27 +25,17 @@ def figures(text):
 
 
 def run_operating_point(folder):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    # cells/ota has a schematic.py too, so this one is loaded under its own name
-    spec = importlib.util.spec_from_file_location("bias_schematic", ROOT / "cells" / "bias" / "schematic.py")
-    schematic = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(schematic)
-
+    pdk = kit.ngspice_folder()
+    schematic = kit.load_script("bias_schematic", ROOT / "cells" / "bias" / "schematic.py")
     (folder / "bias.spice").write_text(schematic.render())
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/osdi/psp103.osdi\n"
-                                       f"osdi {pdk}/osdi/r3_cmc.osdi\n")
+    kit.spiceinit(folder)
     bench = (ROOT / "benches" / "bias_dc.sp").read_text().splitlines()
     circuit = bench[1:bench.index(".control")]
     deck = [bench[0], f".lib {pdk}/models/cornerMOSlv.lib mos_tt", f".lib {pdk}/models/cornerRES.lib res_typ",
             ".temp 27", ".param vdd=1.2", ".include bias.spice", *circuit,
             ".control", "op", f"print {' '.join(PROBES.values())}", ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return figures(result.stdout)
+    return figures(kit.run_ngspice(folder))
 
 
 @pytest.fixture(scope="module")

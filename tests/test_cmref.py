@@ -1,27 +1,20 @@
 """Switched load, schematic and bench generation of the common-mode reference."""
 
 import copy
-import importlib.util
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import kit
 
 from sizing import cmref
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_script(name, path):
-    # cells/ota has a benches.py and a schematic.py too, so these are loaded under names of their own
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-schematic = load_script("cmref_schematic", ROOT / "cells" / "cmref" / "schematic.py")
-benches = load_script("cmref_benches", ROOT / "cells" / "cmref" / "benches.py")
+schematic = kit.load_script("cmref_schematic", ROOT / "cells" / "cmref" / "schematic.py")
+benches = kit.load_script("cmref_benches", ROOT / "cells" / "cmref" / "benches.py")
 
 
 def read(path):

@@ -1,15 +1,13 @@
 """The common-mode reference's DC transfer, DC output resistance and decoupling against hand values, at tt on the schematic."""
 
-import importlib.util
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 BETA = 2 / 3             # dFB/dVCM of the feedback divider, VCM + (VDD - VCM)/3
@@ -95,16 +93,9 @@ def loop_deck(schematic_text, header, load_ff):
 
 
 def run(folder):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    # cells/ota has a schematic.py too, so this one is loaded under its own name
-    spec = importlib.util.spec_from_file_location("cmref_schematic", ROOT / "cells" / "cmref" / "schematic.py")
-    schematic = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(schematic)
-
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/osdi/psp103.osdi\n"
-                                     f"osdi {pdk}/osdi/r3_cmc.osdi\n")
+    pdk = kit.ngspice_folder()
+    schematic = kit.load_script("cmref_schematic", ROOT / "cells" / "cmref" / "schematic.py")
+    kit.spiceinit(folder)
     header = [f".lib {pdk}/models/cornerMOSlv.lib mos_tt", f".lib {pdk}/models/cornerRES.lib res_typ",
               f".lib {pdk}/models/cornerCAP.lib cap_typ", ".temp 27"]
     load_ff = tomllib.loads((ROOT / "sizes" / "cmref.toml").read_text())["load"]["total_ff"]
@@ -112,10 +103,8 @@ def run(folder):
     (folder / "loop.sp").write_text(loop_deck(schematic.render(), header, load_ff))
     found = {}
     for name in ("run.sp", "loop.sp"):
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300)
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        found.update(figures(result.stdout) if name == "run.sp" else loop_figures(result.stdout))
+        output = kit.run_ngspice(folder, name)
+        found.update(figures(output) if name == "run.sp" else loop_figures(output))
     return found
 
 

@@ -2,15 +2,15 @@
 
 import importlib.util
 import math
-import os
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import kit
 
 from sizing import gmid, switches
 
@@ -52,20 +52,17 @@ def corner_cap(corner_name):
 def run(folder, corner_name):
     corner = gmid.named_corner(corner_name)
     cap = corner_cap(corner_name)
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    pdk = kit.ngspice_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/osdi/psp103.osdi\n")
+    kit.spiceinit(folder)
     (folder / "dacsw.spice").write_text(schematic.render())
     title, body = benches.render().split("\n", 1)
     header = [f".lib {pdk}/models/cornerMOSlv.lib {gmid.LIBRARIES[corner.process]}",
               f".lib {pdk}/models/cornerCAP.lib cap_{cap}", f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}", ".include dacsw.spice"]
     (folder / "run.sp").write_text("\n".join([title, *header, body]))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
+    log = kit.run_ngspice(folder)
     (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder}: {log[-400:]}")
     return figures(log), MIM_SCALE[cap]
 
 

@@ -1,15 +1,13 @@
 """The OTA's input-pair gm and integrated noise against hand calculations, at tt on the schematic."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 K_BOLTZMANN = 1.380649e-23
@@ -34,24 +32,17 @@ def figures(text):
 
 
 def run_noise_bench(folder, name="ota1"):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    sys.path.insert(0, str(ROOT / "cells" / "ota"))
-    import schematic
-
+    pdk = kit.ngspice_folder()
+    schematic = kit.load_script("ota_schematic", ROOT / "cells" / "ota" / "schematic.py")
     (folder / "ota.spice").write_text(schematic.render(name))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/osdi/psp103.osdi\n")
+    kit.spiceinit(folder)
     bench = (ROOT / "benches" / f"{name}_noise.sp").read_text().splitlines()
     probes = " ".join(PROBES.values())
     body = [line if line != "run" else f"op\nprint {probes}\nrun" for line in bench[1:]]
     header = [bench[0], f".lib {pdk}/models/cornerMOSlv.lib mos_tt", f".lib {pdk}/models/cornerCAP.lib cap_typ",
               ".temp 27", ".param vdd=1.2 full_scale=0.6 sample_rate=32e6", ".include ota.spice"]
     (folder / "run.sp").write_text("\n".join(header + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return figures(result.stdout)
+    return figures(kit.run_ngspice(folder))
 
 
 @pytest.fixture(scope="module")

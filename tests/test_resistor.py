@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import kit
+
 from ancil import tech
 from ancil.core import FieldError
 from ancil.primitives import Resistor, Ringed
@@ -109,10 +111,8 @@ def test_hand_value_from_the_sheet_resistance():
 
 
 def simulated_ohm(folder, resistor):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    models = tech.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {models}/osdi/r3_cmc.osdi\n")
+    models = kit.ngspice_folder()
+    kit.spiceinit(folder, osdi=("r3_cmc.osdi",))
     deck = [
         "* resistor value",
         f".lib {models}/models/cornerRES.lib res_typ",
@@ -123,10 +123,10 @@ def simulated_ohm(folder, resistor):
         ".control", "op", "print -0.1/i(V1)", ".endc", ".end",
     ]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    match = re.search(r"^-0\.1/i\(v1\) = (\S+)", result.stdout, re.M)
-    if result.returncode != 0 or match is None:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    output = kit.run_ngspice(folder, timeout=120)
+    match = re.search(r"^-0\.1/i\(v1\) = (\S+)", output, re.M)
+    if match is None:
+        raise RuntimeError(f"no resistance in the ngspice output:\n{output[-1500:]}")
     return float(match.group(1))
 
 
