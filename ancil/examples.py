@@ -1,6 +1,7 @@
 """The example instances signed off in signoff/primitives.toml."""
 
-from ancil.primitives import Buried, CapArray, CurrentMirror, DiffPair, NpnPair, Resistor, Ringed, SwitchPair
+from ancil.primitives import (Buried, CapArray, CurrentMirror, DiffPair, Dff, Inverter, Nand2, Nor2, NpnPair, Resistor,
+                              Ringed, SwitchPair)
 
 # F branch (CF) against its reference (CR) in 17:12 units, with a third capacitor
 CAP_ARRAY = Ringed(
@@ -54,4 +55,13 @@ RESISTOR = Ringed(
     content=Resistor(name="resistor_core", w=1.0, l=7.4, segments=4, dummies=1),
 )
 
-EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR, NPN_PAIR, BURIED_RING, RESISTOR]
+# logic gates, the inverter in two fingers
+INVERTER = Ringed(name="inverter", content=Inverter(name="inverter_core", w_n=1.0, w_p=2.0, fingers=2))
+
+NAND2 = Ringed(name="nand2", content=Nand2(name="nand2_core", w_n=1.0, w_p=1.0))
+
+NOR2 = Ringed(name="nor2", content=Nor2(name="nor2_core", w_n=0.5, w_p=2.0))
+
+DFF = Ringed(name="dff", content=Dff(name="dff_core", w_n=0.5, w_p=1.0))
+
+EXAMPLES = [CAP_ARRAY, SWITCH_PAIR, DIFF_PAIR, CURRENT_MIRROR, NPN_PAIR, BURIED_RING, RESISTOR, INVERTER, NAND2, NOR2, DFF]

@@ -537,7 +537,7 @@ def test_good_ring_list_passes(tmp_path, capsys):
 
 
 # PROJECT LIST AND COMMAND LINE
-def test_primitives_ring_list_names_both_examples():
+def test_primitives_ring_list_names_every_example():
     # Names only: buried_ring.gds and npn_pair.gds are built once the NpnPair and BuriedRing primitives exist.
     listed = ring_check.read_list(ROOT / "signoff" / "rings.toml")
     assert {(r.cell, r.gds, r.kind, r.net) for r in listed} == {
@@ -550,6 +550,10 @@ def test_primitives_ring_list_names_both_examples():
         ("npn_pair", "build/gds/npn_pair.gds", "buried", "VDD"),
         ("npn_pair", "build/gds/npn_pair.gds", "substrate", "VSS"),
         ("resistor", "build/gds/resistor.gds", "substrate", "VSS"),
+        ("inverter", "build/gds/inverter.gds", "substrate", "VSS"),
+        ("nand2", "build/gds/nand2.gds", "substrate", "VSS"),
+        ("nor2", "build/gds/nor2.gds", "substrate", "VSS"),
+        ("dff", "build/gds/dff.gds", "substrate", "VSS"),
     }
 
 

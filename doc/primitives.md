@@ -119,6 +119,62 @@ The contacts-per-side and any-net rules close two holes that a random mutation s
 
 The buried ring's content rule closes a hole of the check as it stood at commit ae496e0, which judged a buried ring only by the npn13G2 devices it enclosed. Run against that check, a copy of buried_ring with its BuriedRing drawn beside the mirror passed, and so did a copy with the nBuLay ring filled into a sheet with a 0.5 um hole at an inner corner. The same two mutants of npn_pair failed there only on their npn13G2. All four fail now, each naming the layer that lies outside, and so do the new drawn cases of a device, a signal wire or the ring's own VDD metal outside the ring, a VSS wire joined to nothing but its label, and an NWell 0.235 um or 0 um beyond the tap.
 
+## Logic gates
+
+Inverter, Nand2, Nor2 and Dff are static CMOS cells of our own, and no kit standard cell is used. Each is drawn as one pair of rows: the NMOS row above a VSS rail and the PMOS row in an NWell below a VDD rail, with vertical poly gates across both. Each rail is 0.50 um of Metal1 across the full cell width with a tie under it (p+ under VSS, n+ under VDD). The VSS rail lies on the bottom edge of every gate at every size, so gates and flip-flops side by side in one tier of ancil/route.py share the rail line that the ring straps cross. The height follows the largest finger widths. An inverter, a NAND2 and a NOR2 with equal finger widths have equal heights, and the router joins their VDD rails. The Dff is taller, because it holds ten Metal2 rows between its Activ rows instead of two.
+
+The gates are wired in Metal1 and Metal2 only, so the router's Metal3 trunks may cross any of them.
+
+- Every diffusion column has a Metal1 strip over its contacts, and every gate a poly contact between the rows with a short vertical Metal1 strip.
+- Nets run on horizontal Metal2 rows: one over the NMOS row, one over the PMOS row and the rest between the rows.
+- A column with the same net on its NMOS and PMOS side crosses the gap in Metal1 and joins the rows. The diffusion beside such a column is widened so that the neighbouring gate strips keep M1.b.
+- A transmission gate has its poly cut between the rows, so its NMOS gate reaches the lower middle rows and its PMOS gate the upper ones.
+- Each signal port is a Metal2 bar the full width of the cell on a row of its own, which `route.attachments` takes as a bar that needs no extension. VDD and VSS are labelled on their rails.
+
+| Field | Meaning |
+|---|---|
+| w_n, w_p | width of each NMOS or PMOS device over all its fingers, um |
+| l | channel length, at least Gat.a = 0.13 um |
+| fingers | gates per device; in the Dff those of the QB and Q drivers, every other device has one |
+
+A width per finger must lie on the 5 nm grid and be at least 0.30 um (Cnt.a + 2 Cnt.c). Zero fingers, a fractional finger count, a finger 0.295 um wide, l = 0.125 um and kit = "nokit" are each refused with a message that names the field.
+
+| Cell | Ports | Function |
+|---|---|---|
+| Inverter | A Y VDD VSS | Y = not A |
+| Nand2 | A B Y VDD VSS | Y = not (A and B), the NMOS of A nearer the output in the series pair |
+| Nor2 | A B Y VDD VSS | Y = not (A or B), the PMOS of A nearer the output in the series pair |
+| Dff | D CK R Q QB VDD VSS | Q takes D at the rising edge of CK, R high forces Q low and QB high |
+
+The Dff is a transmission-gate master-slave flip-flop of 26 devices, with its own CKB and CKI, a NOR2 in each latch for the reset, and separate QB and Q drivers. The master is open while CK is low and the slave while CK is high. An ngspice run at tt on the schematic (`tests/test_logic.py::test_function_at_tt`) shows D taken at the rising edge and held while CK is high and after the falling edge, R high giving Q low and QB high, and the truth tables of Nand2 and Nor2.
+
+The examples and their sign-off come from `signoff run signoff/primitives.toml` (SIGNOFF PASS, working tree on commit 13b53f4 with the gates added, views built by `klayout -zz -r ancil/build.py -rd out=build -rd cells=inverter,nand2,nor2,dff`).
+
+| Example | w_n / w_p (um), fingers | Gate (um) | In its ring (um) | Area (um2) | LVS | Wiring capacitance |
+|---|---|---|---|---|---|---|
+| inverter | 1.0 / 2.0, 2 | 2.27 x 4.52 | 5.33 x 7.58 | 40.4 | 2 devices, 4 ports | 1.81 fF |
+| nand2 | 1.0 / 1.0, 1 | 2.105 x 5.02 | 5.165 x 8.08 | 41.7 | 4 devices, 5 ports | 2.33 fF |
+| nor2 | 0.5 / 2.0, 1 | 2.105 x 5.52 | 5.165 x 8.58 | 44.3 | 4 devices, 5 ports | 2.41 fF |
+| dff | 0.5 / 1.0, 1 | 12.425 x 8.36 | 15.485 x 11.42 | 176.8 | 26 devices, 7 ports | 36.9 fF |
+
+Beyond the examples, 32 gates of random fields (l from 0.13 um to 1 um, 1 to 4 fingers, finger widths from 0.30 um to 2.5 um, seed 7) passed DRC and LVS in their rings, and a routed cell of two tiers mixing all four gates passed DRC, LVS and the LEF check. These were scratch runs and are not part of the sign-off.
+
+### Timing at tt
+
+`scripts/logic_timing.py` measures the delay of each example gate driving four copies of itself (FO4, input A, B at its non-controlling level, mean of the rising and falling output, 50 % to 50 %). It measures the Dff's clock-to-Q with CK shaped by two example inverters and Q and QB each loaded by an example inverter. The figures below come from `signoff extract signoff/primitives.toml inverter nand2 nor2 dff` followed by `python3 scripts/logic_timing.py --out build/logic_timing` on the same tree, and from `--views schematic` on the netlists without layout.
+
+The estimate adds 0.69 R C over the stages of each path. R is 0.75 VDD over the saturation current of the driving device (two in series on the stacked side), from a 1 um device at the gates' length. C is the gate capacitance of the load (the mean of C_gg off and on of 1 um devices), the driver's own drains taken equal to their gate capacitance, and the extracted wiring of the node. The clock-to-Q path counts six stages: CKB, CKI, the slave transmission gate into S1, S2, QB and Q.
+
+| Figure | Extracted (ps) | Schematic (ps) | Estimate, extracted (ps) | Extracted over estimate |
+|---|---|---|---|---|
+| inverter FO4 | 46.3 | 42.1 | 40.7 | 1.14 |
+| nand2 FO4 | 69.6 | 64.6 | 64.5 | 1.08 |
+| nor2 FO4 | 85.1 | 81.9 | 72.5 | 1.17 |
+| dff clock to Q, Q rising | 512.0 | 277.1 | 298.9 | 1.71 |
+| dff clock to Q, Q falling | 445.2 | 247.6 | 301.3 | 1.48 |
+
+Every figure lies between 0.9 and 2 times its estimate, on the extracted and on the schematic netlists, and `tests/test_logic.py` holds the schematic ratios to that band, so a halved or doubled delay fails. The estimate takes every stage from a step input, while each stage of the flip-flop is driven by the slow edge of the one before, and we take this to be why the Dff with its six stages lies furthest above it. After layout the clock-to-Q almost doubles. The extracted netlist adds the drain areas, which the schematic netlist lacks, and 36.9 fF of wiring, most of it on the 12 um Metal2 rows of Q, QB and the clocks. Only tt was run. Setup and hold times were not measured.
+
 ## Results
 
 All figures below come from `make test` at commit 18c8942 on 2026-12-20 (`signoff run signoff/primitives.toml`, SIGNOFF PASS), with the extracted netlists of that run.
