@@ -34,6 +34,9 @@ views:
 	$(PYTHON) cells/dacsw/schematic.py build/cells/spice
 	$(KLAYOUT) -zz -r cells/dacsw/layout.py -rd out=build/cells > build/cells_dacsw.log 2>&1 || { cat build/cells_dacsw.log; exit 1; }
 	@cat build/cells_dacsw.log
+	$(PYTHON) cells/wakeup/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/wakeup/layout.py -rd out=build/cells > build/cells_wakeup.log 2>&1 || { cat build/cells_wakeup.log; exit 1; }
+	@cat build/cells_wakeup.log
 
 gds: views
 
@@ -80,7 +83,9 @@ sizes:
 	$(PYTHON) -m sizing.switches
 	$(PYTHON) cells/switches/benches.py
 	$(PYTHON) cells/dacsw/benches.py
+	$(PYTHON) -m sizing.wakeup
 	$(PYTHON) cells/ota/benches.py
+	$(PYTHON) cells/wakeup/benches.py
 
 # OWN CHECKS ON THE BUILT VIEWS
 check-rings: views

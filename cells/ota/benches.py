@@ -158,7 +158,8 @@ OFFSET_SAMPLES = 20
 # cells whose benches and rows come from their own generators, and the fragment each folder writes
 FRAGMENTS = ((("bias",), ROOT / "cells" / "bias" / "rows.toml"), (("cmref",), ROOT / "cells" / "cmref" / "rows.toml"),
              (("insw", "boot"), ROOT / "cells" / "switches" / "rows.toml"),
-             (("dacsw",), ROOT / "cells" / "dacsw" / "rows.toml"))
+             (("dacsw",), ROOT / "cells" / "dacsw" / "rows.toml"),
+             (("wakeup",), ROOT / "cells" / "wakeup" / "rows.toml"))
 
 
 def config(sizes):
