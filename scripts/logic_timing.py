@@ -196,7 +196,7 @@ def dff_hand(unit, wires, load_wires):
     # the slave opens once CKB has fallen and CKI has risen
     clocks = [(r_n, c_ckb), (r_p, c_cki)]
     rising = clocks + [(r_n + transmission, c_s1), (2 * r_p, c_s2), (r_n, c_qb), (r_p, c_q)]
-    falling = clocks + [(2 * r_p + transmission, c_s1), (r_n, c_s2), (r_p, c_qb), (r_n, c_q)]
+    falling = clocks + [(r_p + transmission, c_s1), (r_n, c_s2), (r_p, c_qb), (r_n, c_q)]
     return tuple(0.69 * sum(r * c for r, c in stages) for stages in (rising, falling))
 
 

@@ -97,6 +97,9 @@ def test_dff_netlist():
     # reset: both NOR2 stacks pulled down by R, their pull-ups opened by R
     assert found["XMN5"]["pins"][1] == found["XMN10"]["pins"][1] == "R"
     assert found["XMP4"]["pins"][1:3] == ("R", "VDD") and found["XMP9"]["pins"][1:3] == ("R", "VDD")
+    # master: M2 inverts M1, the reset NOR2 drives the feedback node
+    assert found["XMN4"]["pins"][:3] == ("M2", "M1", "VSS") and found["XMP5"]["pins"][:3] == ("M2", "M1", "VDD")
+    assert found["XMN5"]["pins"][0] == found["XMP6"]["pins"][0] == "MF"
 
 
 def test_function_at_tt(tmp_path):
@@ -129,6 +132,36 @@ def test_function_at_tt(tmp_path):
     # D rose at 12 ns with CK low, is taken at 15 ns, held through CK high from 45 ns when D falls at 47 ns
     assert (high["q14"], high["q17"], high["qb17"], high["q49"], high["q57"]) == (False, True, False, True, False)
     assert (high["q70"], high["qb70"]) == (False, True)
+
+
+def reset_with_the_clock_high(folder, dff):
+    """Q and QB of two flip-flops, D low and D high, with R released twice while CK is high."""
+    models = kit.ngspice_folder() / "models" / "cornerMOSlv.lib"
+    deck = ["dff reset released with the clock high", f".lib {models} mos_tt", ".temp 27", dff.spice(),
+            "vdd vdd 0 1.2", "vhigh dhigh 0 1.2",
+            "vck ck 0 pulse(0 1.2 5n 50p 50p 5n 10n)",
+            "vr r 0 pwl(0 1.2 7n 1.2 7.05n 0 26n 0 26.05n 1.2 28n 1.2 28.05n 0)",
+            f"xlow 0 ck r qlow qblow vdd 0 {dff.name}", f"xhigh dhigh ck r qhigh qbhigh vdd 0 {dff.name}",
+            ".control", "tran 20p 37n"]
+    probes = {f"{net}{t}": (net, t) for net in ("qlow", "qblow", "qhigh", "qbhigh") for t in (6, 9, 14, 17, 27, 29, 34, 36)}
+    for name, (net, t) in probes.items():
+        deck.append(f"meas tran {name} find v({net}) at={t}n")
+    deck += ["quit", ".endc", ".end"]
+    kit.spiceinit(folder)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    found = timing.figures(kit.run_ngspice(folder), list(probes))
+    high = {name: value > 1.1 for name, value in found.items() if not 0.1 < value < 1.1}
+    assert len(high) == len(found), f"mid-rail outputs: {found}"
+    return high
+
+
+def test_reset_released_with_the_clock_high(tmp_path):
+    high = reset_with_the_clock_high(tmp_path, make(Dff, fingers=1, w_n=0.5, w_p=1.0))
+    # R falls at 7 ns and 28 ns, each time 2 ns into a CK high phase; D is taken again at 15 ns and 35 ns
+    for t in (6, 9, 14, 27, 29, 34):
+        assert (high[f"qlow{t}"], high[f"qblow{t}"], high[f"qhigh{t}"], high[f"qbhigh{t}"]) == (False, True, False, True), t
+    for t in (17, 36):
+        assert (high[f"qlow{t}"], high[f"qblow{t}"], high[f"qhigh{t}"], high[f"qbhigh{t}"]) == (False, True, True, False), t
 
 
 # DRAWN CELLS

@@ -415,8 +415,6 @@ def test_layout_places_every_gate_and_labels_the_ports(tmp_path):
 
 
 # DFF RESET WITH THE CLOCK HIGH
-@pytest.mark.xfail(strict=True, reason="the Dff primitive clears its master latch to a stored one, so Q rises "
-                                       "when R falls while CK is high; the wakeup cell keeps every clock low then")
 def test_dff_leaves_reset_low_with_its_clock_high(tmp_path):
     dff = schematic.primitives(tomllib.loads((ROOT / "sizes" / "wakeup.toml").read_text()))["dff"]
     deck = ["* Dff with D low, R released at mid-clock while CK is high",

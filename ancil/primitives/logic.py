@@ -465,9 +465,11 @@ class Dff(Gate):
             one("XMN2", "CKI", "CKB", "VSS", "nmos"), one("XMP2", "CKI", "CKB", "VDD", "pmos"),
             # master, open while CK is low
             one("XMN3", "D", "CKB", "M1", "nmos"), one("XMP3", "D", "CKI", "M1", "pmos"),
-            one("XMN4", "M2", "M1", "VSS", "nmos"), one("XMN5", "M2", "R", "VSS", "nmos"),
-            one("XMP4", "X1", "R", "VDD", "pmos"), one("XMP5", "M2", "M1", "X1", "pmos"),
-            one("XMN6", "MF", "M2", "VSS", "nmos"), one("XMP6", "MF", "M2", "VDD", "pmos"),
+            # The reset NOR2 drives the feedback node MF, not M2. A reset with CK high then stores M1 low,
+            # and Q stays low when R falls.
+            one("XMN4", "M2", "M1", "VSS", "nmos"), one("XMP5", "M2", "M1", "VDD", "pmos"),
+            one("XMN6", "MF", "M2", "VSS", "nmos"), one("XMN5", "MF", "R", "VSS", "nmos"),
+            one("XMP4", "X1", "R", "VDD", "pmos"), one("XMP6", "MF", "M2", "X1", "pmos"),
             one("XMN7", "MF", "CKI", "M1", "nmos"), one("XMP7", "MF", "CKB", "M1", "pmos"),
             # slave, open while CK is high
             one("XMN8", "M2", "CKI", "S1", "nmos"), one("XMP8", "M2", "CKB", "S1", "pmos"),
@@ -489,9 +491,9 @@ class Dff(Gate):
         w_n, w_p = tech.snap(self.w_n), tech.snap(self.w_p)
         clocks = Island(w_n, w_p, (C("CKB", "CKB"), P("CK", "CK"), C("VSS", "VDD"), P("CKB", "CKB"), C("CKI", "CKI")))
         master = Island(w_n, w_p, (C("D", "D"), P("CKB", "CKI"), C("M1", "M1"), P("CKI", "CKB"), C("MF", "MF"),
-                                   P("M2", "M2"), C("VSS", "VDD")))
-        slave = Island(w_n, w_p, (C("M2", "VDD"), P("R", "R"), C("VSS", "X1"), P("M1", "M1"), C("M2", "M2"),
-                                  P("CKI", "CKB"), C("S1", "S1"), P("CKB", "CKI"), C("QB", "QB")))
+                                   P("M2", "M2"), C("VSS", "X1"), P("R", "R"), C("MF", "VDD")))
+        slave = Island(w_n, w_p, (C("VSS", "VDD"), P("M1", "M1"), C("M2", "M2"), P("CKI", "CKB"), C("S1", "S1"),
+                                  P("CKB", "CKI"), C("QB", "QB")))
         reset = Island(w_n, w_p, (C("S2", "VDD"), P("R", "R"), C("VSS", "X2"), P("S1", "S1"), C("S2", "S2")))
 
         # QB and Q drivers share their middle source column
@@ -505,5 +507,5 @@ class Dff(Gate):
         # No two rows side by side carry nets that switch in opposite senses (CKB and CKI, Q and QB, M1 and
         # M2), because their coupling would count twice and slow the clock-to-Q.
         rows = {"CKB": ("m0", "m7"), "R": ("m1",), "CKI": ("m2", "m9"), "CK": ("m3",), "M1": ("m4",), "S1": ("m4",),
-                "Q": ("m5",), "M2": ("n", "m6"), "S2": ("n", "m6"), "QB": ("m8",), "D": ("p",)}
+                "Q": ("m5",), "M2": ("m6",), "S2": ("n", "m6"), "MF": ("n",), "QB": ("m8",), "D": ("p",)}
         return [clocks, master, slave, reset, drivers], rows

@@ -64,8 +64,8 @@ def gates():
     """(instance, primitive key, nets by port) of every gate, in drawing order."""
     # RESET LATCH
     # RI follows PD up at once but falls only while CLK is low, so no flip-flop leaves reset with
-    # its clock high (the Dff primitive then comes out holding a one). The first rising CLK edge
-    # after PD release is also always the first counted, wherever PD falls in the period.
+    # its clock high. The first rising CLK edge after PD release is then always the first
+    # counted, wherever PD falls in the period.
     found = [("XPDB", "inv", {"A": "PD", "Y": "PDB"}),
              ("XKEEP", "nand", {"A": "RI", "B": "CLK", "Y": "KEEP"}),
              ("XRI", "nand", {"A": "PDB", "B": "KEEP", "Y": "RI"})]

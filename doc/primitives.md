@@ -146,9 +146,13 @@ A width per finger must lie on the 5 nm grid and be at least 0.30 um (Cnt.a + 2 
 | Nor2 | A B Y VDD VSS | Y = not (A or B), the PMOS of A nearer the output in the series pair |
 | Dff | D CK R Q QB VDD VSS | Q takes D at the rising edge of CK, R high forces Q low and QB high |
 
-The Dff is a transmission-gate master-slave flip-flop of 26 devices, with its own CKB and CKI, a NOR2 in each latch for the reset, and separate QB and Q drivers. The master is open while CK is low and the slave while CK is high. An ngspice run at tt on the schematic (`tests/test_logic.py::test_function_at_tt`) shows D taken at the rising edge and held while CK is high and after the falling edge, R high giving Q low and QB high, and the truth tables of Nand2 and Nor2.
+The Dff is a transmission-gate master-slave flip-flop of 26 devices, with its own CKB and CKI, a NOR2 in each latch for the reset, and separate QB and Q drivers. The master is open while CK is low and the slave while CK is high. In the master an inverter drives M2 from M1, and the reset NOR2 of M2 and R drives the feedback node MF, which closes the loop onto M1 while CK is high. In the slave the NOR2 of S1 and R is the forward gate to S2, and QB closes the loop onto S1 while CK is low.
 
-The examples and their sign-off come from `signoff run signoff/primitives.toml` (SIGNOFF PASS, working tree on commit 13b53f4 with the gates added, views built by `klayout -zz -r ancil/build.py -rd out=build -rd cells=inverter,nand2,nor2,dff`).
+The reset sits on the master's feedback node so that the flip-flop comes out of reset low whatever the phase of CK. With R high and CK high, MF is held low, so the master stores M1 low and M2 high, and the open slave gives S2 low and Q low. Nothing changes when R falls. An earlier netlist had the NOR2 as the master's forward gate, which left M1 high during such a reset, and Q rose as soon as R was released with CK high.
+
+Two ngspice runs at tt on the schematic cover the function. `tests/test_logic.py::test_function_at_tt` shows D taken at the rising edge and held while CK is high and after the falling edge, R high giving Q low and QB high, and the truth tables of Nand2 and Nor2. `tests/test_logic.py::test_reset_released_with_the_clock_high` releases R twice, each time 2 ns into a CK high phase, on one flip-flop with D low and one with D high. Q stays low and QB high until the next rising edge, where Q takes D. In scratch runs of the same deck, the earlier netlist failed it (Q high after each release) and the extracted netlist of the example passed it.
+
+The examples and their sign-off come from `signoff run signoff/primitives.toml` (SIGNOFF PASS, working tree on commit 6b459f8 with the Dff reset moved to the master's feedback node, the Dff's views rebuilt by `klayout -zz -r ancil/build.py -rd out=build -rd cells=dff`). Moving the reset left the Dff's size and wiring capacitance unchanged.
 
 | Example | w_n / w_p (um), fingers | Gate (um) | In its ring (um) | Area (um2) | LVS | Wiring capacitance |
 |---|---|---|---|---|---|---|
@@ -157,11 +161,11 @@ The examples and their sign-off come from `signoff run signoff/primitives.toml` 
 | nor2 | 0.5 / 2.0, 1 | 2.105 x 5.52 | 5.165 x 8.58 | 44.3 | 4 devices, 5 ports | 2.41 fF |
 | dff | 0.5 / 1.0, 1 | 12.425 x 8.36 | 15.485 x 11.42 | 176.8 | 26 devices, 7 ports | 36.9 fF |
 
-Beyond the examples, 32 gates of random fields (l from 0.13 um to 1 um, 1 to 4 fingers, finger widths from 0.30 um to 2.5 um, seed 7) passed DRC and LVS in their rings, and a routed cell of two tiers mixing all four gates passed DRC, LVS and the LEF check. These were scratch runs and are not part of the sign-off.
+Beyond the examples, 32 gates of random fields (l from 0.13 um to 1 um, 1 to 4 fingers, finger widths from 0.30 um to 2.5 um, seed 7) passed DRC and LVS in their rings, and a routed cell of two tiers mixing all four gates passed DRC, LVS and the LEF check. Those runs drew the earlier Dff. With the reset moved, 10 Dffs of random fields (1 to 3 fingers, otherwise the same ranges, seed 11) passed DRC and LVS in their rings, and the wakeup cell, which routes six Dffs with its other gates, passed DRC, LVS and the LEF check (`signoff run build/scratch_dfffix_sweep.toml --only drc,lvs` and `signoff run build/scratch_dfffix_wakeup.toml --only drc,lvs,lef`). These were scratch runs and are not part of the sign-off.
 
 ### Timing at tt
 
-`scripts/logic_timing.py` measures the delay of each example gate driving four copies of itself (FO4, input A, B at its non-controlling level, mean of the rising and falling output, 50 % to 50 %). It measures the Dff's clock-to-Q with CK shaped by two example inverters and Q and QB each loaded by an example inverter. The figures below come from `signoff extract signoff/primitives.toml inverter nand2 nor2 dff` followed by `python3 scripts/logic_timing.py --out build/logic_timing` on the same tree, and from `--views schematic` on the netlists without layout.
+`scripts/logic_timing.py` measures the delay of each example gate driving four copies of itself (FO4, input A, B at its non-controlling level, mean of the rising and falling output, 50 % to 50 %). It measures the Dff's clock-to-Q with CK shaped by two example inverters and Q and QB each loaded by an example inverter. The figures below come from `signoff extract signoff/primitives.toml dff` (the extracted netlists of the other three gates kept from the earlier run, whose figures this run reproduced) followed by `python3 scripts/logic_timing.py --out build/dfffix_timing` on the tree of the sign-off above, and from `--views schematic` on the netlists without layout.
 
 The estimate adds 0.69 R C over the stages of each path. R is 0.75 VDD over the saturation current of the driving device (two in series on the stacked side), from a 1 um device at the gates' length. C is the gate capacitance of the load (the mean of C_gg off and on of 1 um devices), the driver's own drains taken equal to their gate capacitance, and the extracted wiring of the node. The clock-to-Q path counts six stages: CKB, CKI, the slave transmission gate into S1, S2, QB and Q.
 
@@ -170,10 +174,10 @@ The estimate adds 0.69 R C over the stages of each path. R is 0.75 VDD over the 
 | inverter FO4 | 46.3 | 42.1 | 40.7 | 1.14 |
 | nand2 FO4 | 69.6 | 64.6 | 64.5 | 1.08 |
 | nor2 FO4 | 85.1 | 81.9 | 72.5 | 1.17 |
-| dff clock to Q, Q rising | 512.0 | 277.1 | 298.9 | 1.71 |
-| dff clock to Q, Q falling | 445.2 | 247.6 | 301.3 | 1.48 |
+| dff clock to Q, Q rising | 511.5 | 276.8 | 298.9 | 1.71 |
+| dff clock to Q, Q falling | 412.8 | 229.6 | 270.2 | 1.53 |
 
-Every figure lies between 0.9 and 2 times its estimate, on the extracted and on the schematic netlists, and `tests/test_logic.py` holds the schematic ratios to that band, so a halved or doubled delay fails. The estimate takes every stage from a step input, while each stage of the flip-flop is driven by the slow edge of the one before, and we take this to be why the Dff with its six stages lies furthest above it. After layout the clock-to-Q almost doubles. The extracted netlist adds the drain areas, which the schematic netlist lacks, and 36.9 fF of wiring, most of it on the 12 um Metal2 rows of Q, QB and the clocks. Only tt was run. Setup and hold times were not measured.
+Every figure lies between 0.9 and 2 times its estimate, on the extracted and on the schematic netlists, and `tests/test_logic.py` holds the schematic ratios to that band, so a halved or doubled delay fails. The estimate takes every stage from a step input, while each stage of the flip-flop is driven by the slow edge of the one before, and we take this to be why the Dff with its six stages lies furthest above it. The Q-falling estimate charges S1 through the single PMOS of the master's inverter (270.2 ps extracted, 144.4 ps on the schematic). Its figures come from a scratch run of the script's own functions with that stage, which is the script as it now stands; the measured delays are those of the runs above. We take the faster M2 pull-up to be why Q now falls 32 ps earlier than with the earlier netlist (445.2 ps extracted). After layout the clock-to-Q almost doubles. The extracted netlist adds the drain areas, which the schematic netlist lacks, and 36.9 fF of wiring, most of it on the 12 um Metal2 rows of Q, QB and the clocks. Only tt was run. Setup and hold times were not measured.
 
 ## Results
 
