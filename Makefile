@@ -37,6 +37,12 @@ views:
 	$(PYTHON) cells/wakeup/schematic.py build/cells/spice
 	$(KLAYOUT) -zz -r cells/wakeup/layout.py -rd out=build/cells > build/cells_wakeup.log 2>&1 || { cat build/cells_wakeup.log; exit 1; }
 	@cat build/cells_wakeup.log
+	$(PYTHON) cells/comparator/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/comparator/layout.py -rd out=build/cells > build/cells_comparator.log 2>&1 || { cat build/cells_comparator.log; exit 1; }
+	@cat build/cells_comparator.log
+	$(PYTHON) cells/clock/schematic.py build/cells/spice
+	$(KLAYOUT) -zz -r cells/clock/layout.py -rd out=build/cells > build/cells_clock.log 2>&1 || { cat build/cells_clock.log; exit 1; }
+	@cat build/cells_clock.log
 
 gds: views
 
@@ -84,6 +90,11 @@ sizes:
 	$(PYTHON) cells/switches/benches.py
 	$(PYTHON) cells/dacsw/benches.py
 	$(PYTHON) -m sizing.wakeup
+	$(PYTHON) -m sizing.comparator
+	$(PYTHON) cells/comparator/benches.py
+	$(PYTHON) -m sizing.noise
+	$(PYTHON) -m sizing.clock
+	$(PYTHON) cells/clock/benches.py
 	$(PYTHON) cells/ota/benches.py
 	$(PYTHON) cells/wakeup/benches.py
 

@@ -61,7 +61,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - Wake-up was neither sequenced nor measured.
      - major
      - Reset and DAC released on a CLK edge after the bias is ready; t_valid_ns from the loop residual.
-     - Model part covered: t_valid and the loop residual in model/spectrum.py, and a test of an overload at the start in tests/test_studies.py. Cell part covered: the bias is ready 61 to 244 ns after PD release and starts from the zero-current state and from supply ramps of 1 us and 100 us, with a start-up fault that must fail (doc/bias.md); the common-mode reference settles in 166 to 354 ns (doc/cmref.md). Not built yet: the wake-up sequencer and the sndr bench.
+     - Model part covered: t_valid and the loop residual in model/spectrum.py, and a test of an overload at the start in tests/test_studies.py. Cell part covered: the bias is ready 61 to 244 ns after PD release and starts from the zero-current state and from supply ramps of 1 us and 100 us, with a start-up fault that must fail (doc/bias.md); the common-mode reference settles in 166 to 354 ns (doc/cmref.md). The wake-up sequencer (cell wakeup, doc/clock.md) holds the integrator reset and the DAC idle while PD is high and releases both on the 17th rising CLK edge after PD release, 520.1 to 520.8 ns after it at the five corners on its merged post-layout netlist, with no output change before the count (rows wakeup_release, wakeup_count, wakeup_held and the re-arm rows of signoff/cells.toml); its wakeup_joint bench shows ota1's common mode settled 273 to 370 ns after PD with the real bias. Not built yet: t_valid_ns of the sndr bench on the block.
    * - 11
      - The slowest switch corner (ss, -40 C, 1.08 V) was not signed off.
      - major

@@ -159,7 +159,9 @@ OFFSET_SAMPLES = 20
 FRAGMENTS = ((("bias",), ROOT / "cells" / "bias" / "rows.toml"), (("cmref",), ROOT / "cells" / "cmref" / "rows.toml"),
              (("insw", "boot"), ROOT / "cells" / "switches" / "rows.toml"),
              (("dacsw",), ROOT / "cells" / "dacsw" / "rows.toml"),
-             (("wakeup",), ROOT / "cells" / "wakeup" / "rows.toml"))
+             (("wakeup",), ROOT / "cells" / "wakeup" / "rows.toml"),
+             (("comparator",), ROOT / "cells" / "comparator" / "rows.toml"),
+             (("clockgen",), ROOT / "cells" / "clock" / "rows.toml"))
 
 
 def config(sizes):

@@ -1,0 +1,2 @@
+[loop]
+wanted_dbfs = -15.5
