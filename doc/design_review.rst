@@ -21,12 +21,12 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - trnoise draws a new sequence on every run even with a fixed seed.
      - major
      - Seeded trrandom sources held one clock period in gating benches; trnoise only in ``make characterise``.
-     - Not built yet: bench test that two runs with one seed print equal figures.
+     - Source part covered: the benches' noise sources are seeded trrandom type 2 sources held one clock period (sizing/noise.py, sizes/noise.toml, doc/noise.md), with the kT/C of every input branch from .noise against the hand kT/C and each source's sample sigma in a seeded transient run against its .noise value, both within 5 %; tests/test_noise.py::test_one_seed_repeats_and_another_differs runs one deck twice with one seed and requires equal figures, and a different seed different ones. Not built yet: the same test on the interferer bench of modulator2.
    * - 3
      - Sampling skew between input branches fills the notch (0.2 ns on b2 leaves 23 dB).
      - critical
      - One early-phase net per path, \|D1 - 2D2 + D3\| below 20 ps after extraction, equal R C per branch.
-     - Model part covered: the delay and R C tables of doc/modulator2_model.md (0.2 ns on b2 leaves 23.0 dB, 20 ps of skew 49.1 dB) and tests/test_studies.py. Cell part covered: every input switch and every integrator top-plate switch is sized at its own width for one R C (sizing/switches.py, sizing/ota.py), and the switches_delay bench on the extracted insw reads \|D1 - 2D2 + D3\| of 0.96 to 3.69 ps over the corners with the extracted bootstrap driver (doc/switches.md). Not built yet: the interferer bench and the skew of the block's early-phase routing.
+     - Model part covered: the delay and R C tables of doc/modulator2_model.md (0.2 ns on b2 leaves 23.0 dB, 20 ps of skew 49.1 dB) and tests/test_studies.py. Cell part covered: every input switch and every integrator top-plate switch is sized at its own width for one R C (sizing/switches.py, sizing/ota.py), and the switches_delay bench on the extracted insw reads \|D1 - 2D2 + D3\| of 0.96 to 3.69 ps over the corners with the extracted bootstrap driver (doc/switches.md). Clock part covered: clockgen drives one early-phase net per path (P1E_I, P1E_Q, P2E_I, P2E_Q), and sizes/clock.toml and doc/clock.md (Early-phase branches for the block layout) give the driver's output resistance at every corner and the load of each input group, with the 16.3 ps of skew that the block's routing may add. Not built yet: the interferer bench and the skew of the block's early-phase routing.
    * - 4
      - The OTA requirements did not close with the planned capacitors and current.
      - critical
@@ -66,7 +66,7 @@ The plan of the modulator and the monitor was reviewed before any circuit was dr
      - The slowest switch corner (ss, -40 C, 1.08 V) was not signed off.
      - major
      - slow_cold and fast_hot are locked corners; switches are sized at slow_cold.
-     - Every row of signoff/primitives.toml and signoff/cells.toml runs at the five corners. sizing/ota.py and sizing/switches.py size the integrator and input switches at slow_cold. A plain transmission gate near VDD/2 would need 163 to 362 um of NMOS width for b1 there, so the input switches are bootstrapped NMOS devices (insw and its driver boot, doc/switches.md). The DAC rail switches (dacsw) are sized at their own width at slow_hot, their worst corner, and hold 100 ps of R C at every corner (doc/dacsw.md).
+     - Every row of signoff/primitives.toml and signoff/cells.toml runs at the five corners. sizing/ota.py and sizing/switches.py size the integrator and input switches at slow_cold. A plain transmission gate near VDD/2 would need 163 to 362 um of NMOS width for b1 there, so the input switches are bootstrapped NMOS devices (insw and its driver boot, doc/switches.md). The DAC rail switches (dacsw) are sized at their own width at slow_hot, their worst corner, and hold 100 ps of R C at every corner (doc/dacsw.md). The comparator, the clock generator and the wake-up sequencer have their rows at all five corners as well (doc/comparator.md, doc/clock.md); the clock's non-overlap is worst at fast_cold and its window at slow_hot, and the comparator's decision time misses its row at slow_cold (signoff/pending).
    * - 12
      - The interferer's third-order product lands on the IF bin.
      - major

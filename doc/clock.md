@@ -168,7 +168,7 @@ The gate loads of sizes/clock.toml are checked against a second method in tests/
 - The 45.1 fF of block wiring on every output is an estimate until the block is extracted.
 - The early lead at fast_cold has 11 % of margin on the extracted netlist and 0.6 % on the schematic.
 - The extraction is capacitance only, so the wire resistance of the early nets is not in these figures. The early-net skew is the block's.
-- CLK is ideal in the bench, with 0.1 ns edges. Copies of run signoff's decks at fast_cold and slow_hot with 2 ns CLK edges, run by plain ngspice (/work/runs/clock/slowedge_fast_cold and slowedge_slow_hot, not committed), give the same non-overlap and lead to 0.3 ps and a window 0.04 ns longer, because the gaps and leads are made inside the cell.
+- CLK is ideal in the bench, with 0.1 ns edges. Copies of run signoff's decks at fast_cold and slow_hot with 2 ns CLK edges, run by plain ngspice in a scratch folder (not committed), give the same non-overlap and lead to 0.3 ps and a window 0.04 ns longer, because the gaps and leads are made inside the cell.
 - Mismatch was not simulated.
 
 ## Wake-up sequencer
