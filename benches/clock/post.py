@@ -5,12 +5,17 @@
 FOLDER defaults to $SIGNOFF_DIR. The record holds every output of clockgen, CLK, PD and the supply.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+BENCHES = Path(__file__).resolve().parent.parent
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+
+import table  # noqa: E402
 
 FILE = "clock_record.txt"
 PERIOD_S = 31.25e-9
@@ -39,26 +44,12 @@ def names():
 
 def read(folder):
     path = Path(folder) / FILE
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    header = [field.lower().replace("vdd#branch", "i(vdd)") for field in lines[0].split()]
-    if header != names():
-        raise RecordError(f"{path}: line 1: header {lines[0].strip()!r} is not {' '.join(names())}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise RecordError(f"{path}: line {number}: not a number in {line.strip()!r}") from None
-        if len(row) != len(header) or not all(math.isfinite(value) for value in row):
-            raise RecordError(f"{path}: line {number}: expected {len(header)} finite numbers")
-        rows.append(row)
-    data = np.array(rows)
+
+    def check(header, line):
+        if [field.lower().replace("vdd#branch", "i(vdd)") for field in header] != names():
+            raise RecordError(f"{path}: line 1: header {line!r} is not {' '.join(names())}")
+
+    _, data = table.read(path, RecordError, check)
     if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0):
         raise RecordError(f"{path}: time does not rise through the record")
     needed = SETTLED_S + (PERIODS + 1) * PERIOD_S

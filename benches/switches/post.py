@@ -13,6 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
+BENCHES = Path(__file__).resolve().parent.parent
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+
+import table  # noqa: E402
+
 DROP = 2
 RECORD = 32
 PERIOD_S = 31.25e-9
@@ -40,28 +46,14 @@ def names():
 
 def read(folder):
     path = Path(folder) / FILE
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    header = lines[0].split()
-    if sorted(header[1:]) != sorted(names()) or header[0].lower() != "time":
-        raise RecordError(f"{path}: line 1: header {lines[0].strip()!r} does not name the accumulators")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise RecordError(f"{path}: line {number}: not a number in {line.strip()!r}") from None
-        if len(row) != len(header) or not all(math.isfinite(value) for value in row):
-            raise RecordError(f"{path}: line {number}: expected {len(header)} finite numbers")
-        rows.append(row)
-    if len(rows) < DROP + RECORD + 1:
-        raise RecordError(f"{path}: {len(rows)} clock boundaries, {DROP + RECORD + 1} needed")
-    data = np.array(rows)
+
+    def check(header, line):
+        if sorted(header[1:]) != sorted(names()) or header[0].lower() != "time":
+            raise RecordError(f"{path}: line 1: header {line!r} does not name the accumulators")
+
+    header, data = table.read(path, RecordError, check)
+    if len(data) < DROP + RECORD + 1:
+        raise RecordError(f"{path}: {len(data)} clock boundaries, {DROP + RECORD + 1} needed")
     times = data[:, 0]
     expected = np.arange(len(times)) * PERIOD_S
     if np.max(np.abs(times - expected)) > 1e-12:

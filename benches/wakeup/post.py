@@ -5,12 +5,17 @@
 FOLDER defaults to $SIGNOFF_DIR. Every level is judged at half of the recorded VDD.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+BENCHES = Path(__file__).resolve().parent.parent
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+
+import table  # noqa: E402
 
 FILE = "sequence.txt"
 COLUMNS = ("v(clk)", "v(pd)", "v(rst)", "v(rstb)", "v(dacen)", "v(vdd)")
@@ -30,28 +35,14 @@ class RecordError(ValueError):
 def read(folder):
     """Columns of the record by name (time, clk, pd, rst, rstb, dacen, vdd)."""
     path = Path(folder) / FILE
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    header = lines[0].split()
-    if not header or header[0].lower() != "time" or sorted(header[1:]) != sorted(COLUMNS):
-        raise RecordError(f"{path}: line 1: header {lines[0].strip()!r} does not name {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise RecordError(f"{path}: line {number}: not a number in {line.strip()!r}") from None
-        if len(row) != len(header) or not all(math.isfinite(value) for value in row):
-            raise RecordError(f"{path}: line {number}: expected {len(header)} finite numbers")
-        rows.append(row)
-    if len(rows) < MIN_ROWS:
-        raise RecordError(f"{path}: {len(rows)} time points, at least {MIN_ROWS} needed")
-    data = np.array(rows)
+
+    def check(header, line):
+        if not header or header[0].lower() != "time" or sorted(header[1:]) != sorted(COLUMNS):
+            raise RecordError(f"{path}: line 1: header {line!r} does not name {' '.join(COLUMNS)}")
+
+    header, data = table.read(path, RecordError, check)
+    if len(data) < MIN_ROWS:
+        raise RecordError(f"{path}: {len(data)} time points, at least {MIN_ROWS} needed")
     # ngspice writes a breakpoint twice at one time, so equal times are kept
     if np.any(np.diff(data[:, 0]) < 0):
         raise RecordError(f"{path}: time runs backwards")
