@@ -27,25 +27,29 @@ L = 0.13
 INPUT_CM_FRACTION = 0.5      # adder top plates on VDD/2 from the common-mode reference
 INPUT_FINGERS = 8
 # The input pair is 0.2 um long, because the kit draws a 2 nm length deviation for every device,
-# which at 0.13 um put the offset's three sigma past the model's limit. Its width then follows from
-# the input capacitance: 15 fF left the decision at 2.8 ns at slow_cold, where the VDD/2 common
-# mode gives the pair only 0.1 V over its threshold, and 25 fF brought it to 2.4 ns. The limits
-# below take the adder's full scale with 27.5 fF, the gates and the wiring of the drawn cell,
-# 7 % lower than the model's with 10 fF.
+# which at 0.13 um put the offset's three sigma past the model's limit. Shorter is also slower here:
+# at slow_cold the threshold rises at short lengths, and the VDD/2 common mode leaves the pair only
+# 0.1 V of drive. Its width follows from the input capacitance, 48.5 fF with the wiring of the drawn
+# cell, which the decision time at slow_cold needs (25 fF left it at 2.4 ns). The limits below take
+# the adder's full scale with that capacitance, 14 % lower than the model's with 10 fF.
 INPUT_L = 0.2
-INPUT_BUDGET_FF = 27.5
-WIRING_FF = 7.5              # 7.1 to 7.4 fF on INP and INN in the merged netlist
+INPUT_BUDGET_FF = 48.5
+WIRING_FF = 8.5              # 8.2 fF on INP and INN in the merged netlist
 TAIL = {"w": 2.0, "fingers": 2}
-LATCH_N = {"w": 2.0, "fingers": 4}
+# The NMOS latch carries the input pair's current into the outputs with the drains as sources, so
+# its threshold sets when the outputs start to fall. At 0.25 um it is 90 mV lower than at 0.13 um at
+# slow_cold.
+LATCH_N = {"w": 3.0, "fingers": 4, "l": 0.25}
 LATCH_P = {"w": 2.0, "fingers": 4}
 RESET = {"w": 1.0, "fingers": 1}
 # Each StrongARM output reaches the SR latch through two inverters. The first has a strong PMOS, so
-# it switches while the output is still well above half the supply; at slow_cold the output took
+# it switches once the output has fallen by a PMOS threshold; at slow_cold the output took
 # 1.3 ns from half the supply down to where the NAND latch flipped. The inverters also keep the
-# latch's state-dependent load off the StrongARM outputs.
-FIRST = {"w_n": 0.3, "w_p": 1.0, "l": 0.13, "fingers": 1}
-SECOND = {"w_n": 0.5, "w_p": 1.0, "l": 0.13, "fingers": 1}
-LOGIC = {"w_n": 1.0, "w_p": 2.0, "l": 0.13, "fingers": 2}
+# latch's state-dependent load off the StrongARM outputs. The NAND pull-downs are 2 um, because a
+# falling Q passes two of them in series after QB has risen.
+FIRST = {"w_n": 0.3, "w_p": 2.0, "l": 0.13, "fingers": 1}
+SECOND = {"w_n": 1.0, "w_p": 1.0, "l": 0.13, "fingers": 1}
+LOGIC = {"w_n": 2.0, "w_p": 2.0, "l": 0.13, "fingers": 2}
 LOAD_FF = 10.0               # DAC logic on Q and on QB, the bench's load
 
 # Drain and source junctions are not in the gm/ID tables. The hand estimate takes 0.6 fF per um of
@@ -92,6 +96,7 @@ def decision_time(widths, corner=DESIGN_CORNER, delta_v=INPUT_DELTA_V):
     vcm = INPUT_CM_FRACTION * vdd
     half = vdd / 2
     n_table = gmid.sweep("nmos", L, corner, vds=half)
+    latch_table = gmid.sweep("nmos", LATCH_N["l"], corner, vds=half)
     p_table = gmid.sweep("pmos", L, corner, vds=half)
     in_table = gmid.sweep("nmos", INPUT_L, corner, vds=half)
     w_in, w_tail = widths["input"], widths["tail"]
@@ -109,17 +114,17 @@ def decision_time(widths, corner=DESIGN_CORNER, delta_v=INPUT_DELTA_V):
     vthn = point_in["vth"]
     vthp = p_table.at(vgs=half)["vth"]
 
-    n_on, p_on = n_table.at(vgs=half), p_table.at(vgs=half)
+    n_on, p_on, latch_on = n_table.at(vgs=half), p_table.at(vgs=half), latch_table.at(vgs=half)
     junction = JUNCTION_FF_PER_UM * 1e-15
-    c_drain = (w_in * (point_in["cgd_w"] + junction) + w_n * (n_on["cgg_w"] - n_on["cgd_w"] + junction)
+    c_drain = (w_in * (point_in["cgd_w"] + junction) + w_n * (latch_on["cgg_w"] - latch_on["cgd_w"] + junction)
                + w_reset * (p_on["cgd_w"] + junction))
     gate_first = FIRST["w_n"] * n_on["cgg_w"] + FIRST["w_p"] * p_on["cgg_w"]
-    c_out = (w_n * (n_on["cgd_w"] + junction + n_on["cgg_w"]) + w_p * (p_on["cgd_w"] + junction + p_on["cgg_w"])
+    c_out = (w_n * (latch_on["cgd_w"] + junction + latch_on["cgg_w"]) + w_p * (p_on["cgd_w"] + junction + p_on["cgg_w"])
              + w_reset * (p_on["cgd_w"] + junction) + gate_first)
     t1 = c_drain * vthn / current
     t2 = c_out * vthp / current
     gain = point_in["gm_id"] * vthp
-    gm_latch = n_on["gm_id"] * n_on["id_w"] * w_n + p_on["gm_id"] * p_on["id_w"] * w_p
+    gm_latch = latch_on["gm_id"] * latch_on["id_w"] * w_n + p_on["gm_id"] * p_on["id_w"] * w_p
     tau = c_out / gm_latch
     t3 = tau * math.log(half / (gain * delta_v))
 
@@ -221,7 +226,8 @@ def render(s):
     lines += device("input", "nmos", pair["w"], pair["fingers"], "each device, drawn as two DiffPair halves",
                     INPUT_L)
     lines += device("tail", "nmos", TAIL["w"], TAIL["fingers"], "gate CK, two halves")
-    lines += device("latch_n", "nmos", LATCH_N["w"], LATCH_N["fingers"], "each device, sources on the input drains, two CrossPair halves")
+    lines += device("latch_n", "nmos", LATCH_N["w"], LATCH_N["fingers"], "each device, sources on the input drains, two CrossPair halves",
+                    LATCH_N["l"])
     lines += device("latch_p", "pmos", LATCH_P["w"], LATCH_P["fingers"], "each device, sources on VDD, two CrossPair halves")
     lines += device("reset", "pmos", RESET["w"], RESET["fingers"], "each of four, gate CK, outputs and input drains to VDD")
     lines += ["[first]  # Inverter on each StrongARM output, switching high", *(f"{key} = {value:g}" for key, value in FIRST.items()), ""]

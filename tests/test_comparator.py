@@ -166,8 +166,8 @@ def test_input_capacitance_stays_within_its_budget():
 
 
 @pytest.mark.xfail(strict=True, reason="the 0.2 um input pair, sized for the offset and for speed at slow_cold, "
-                   "and the drawn wiring take 27.5 fF at each input against the model's 10 fF (Vq 7 % lower); "
-                   "the model's comparator input must move to 27.5 fF")
+                   "and the drawn wiring take 48.5 fF at each input against the model's 10 fF (Vq 14 % lower); "
+                   "the model's comparator input must move to 48.5 fF")
 def test_input_capacitance_within_the_model():
     point = sizes()["operating_point"]
     assert point["input_ff"] <= point["model_input_ff"]

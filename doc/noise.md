@@ -45,13 +45,13 @@ Two hand checks guard the figure. The white density at the end of the band must 
 
 | corner | input gm (uS) | tail (uA) | latch gm (uS) | latch C (fF) | gm/(4 C) (GHz) | white density (nV/rtHz) | hand (nV/rtHz) | noise, differential (uV rms) | sigma per side (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 847 | 178 | 554 | 17.5 | 7.92 | 5.88 | 6.26 | 522 | 369 |
-| slow_hot | 474 | 87 | 233 | 17.0 | 3.43 | 8.73 | 9.13 | 511 | 361 |
-| slow_cold | 404 | 47 | 95 | 16.8 | 1.42 | 7.56 | 7.98 | 286 | 202 |
-| fast_hot | 1145 | 334 | 1142 | 17.8 | 16.01 | 5.39 | 5.88 | 700 | 495 |
-| fast_cold | 1376 | 317 | 1062 | 18.0 | 14.79 | 3.94 | 4.33 | 484 | 342 |
+| tt | 2064 | 333 | 820 | 22.2 | 9.23 | 3.73 | 4.01 | 367 | 259 |
+| slow_hot | 1246 | 178 | 398 | 21.1 | 4.71 | 5.18 | 5.63 | 357 | 252 |
+| slow_cold | 1216 | 116 | 255 | 20.7 | 3.08 | 4.22 | 4.60 | 235 | 166 |
+| fast_hot | 2581 | 550 | 1341 | 23.0 | 14.58 | 3.55 | 3.92 | 449 | 317 |
+| fast_cold | 3224 | 544 | 1492 | 23.2 | 16.10 | 2.55 | 2.83 | 335 | 237 |
 
-The same run made these figures, on sizes/comparator.toml as its sizing wrote it at 03:09 UTC (input devices 4.48 um / 0.2 um, latch devices 2 um in 4 fingers). The comparator's noise is at most 0.70 mV rms against the 18.58 mV that its sizing allows (`noise_mv`), and the comparator's sizing may still move it.
+These figures come from a later run of `python3 -m sizing.noise` on the working tree of commit 336c3d4 with the comparator's follow-up sizes (input devices 17.96 um / 0.2 um, NMOS latch devices 3 um / 0.25 um, PMOS latch devices 2 um / 0.13 um, each in 4 fingers), which left the kT/C rows as they were. The comparator's noise is at most 0.45 mV rms against the 15.88 mV that its sizing allows (`noise_mv`).
 
 ## Using the sources
 
