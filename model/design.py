@@ -30,7 +30,7 @@ STATE_LIMIT_V = 0.5
 NOISE_TARGET_DBFS = -63.0
 NOISE_CORNER = "slow_hot"
 OTA_EXCESS = 1.0  # OTA noise as a multiple of the switches' kT/C in the same stage
-COMPARATOR_INPUT_FF = 10.0  # comparator input and adder wiring, on each adder output
+COMPARATOR_INPUT_FF = 48.5  # comparator input and adder wiring, on each adder output
 
 
 def loop():

@@ -142,8 +142,9 @@ def test_adder_full_scale_matches_the_model_at_its_input():
     assert sizing.adder_vq_ratio(design.COMPARATOR_INPUT_FF) == pytest.approx(model.plan()[1], abs=1e-5)
 
 
-@pytest.mark.parametrize("input_ff, lower", [(5.0, "model"), (27.5, "built")])
-def test_limits_take_the_lower_full_scale(monkeypatch, input_ff, lower):
+@pytest.mark.parametrize("input_scale, lower", [(0.5, "model"), (2.0, "built")])
+def test_limits_take_the_lower_full_scale(monkeypatch, input_scale, lower):
+    input_ff = input_scale * design.COMPARATOR_INPUT_FF
     monkeypatch.setattr(sizing, "INPUT_BUDGET_FF", input_ff)
     result = sizing.limits(FAKE_STUDY)
     expected = model.plan()[1] if lower == "model" else sizing.adder_vq_ratio(input_ff)
@@ -165,9 +166,6 @@ def test_input_capacitance_stays_within_its_budget():
     assert point["input_cgg_ff"] + point["wiring_ff"] <= point["input_ff"]
 
 
-@pytest.mark.xfail(strict=True, reason="the 0.2 um input pair, sized for the offset and for speed at slow_cold, "
-                   "and the drawn wiring take 48.5 fF at each input against the model's 10 fF (Vq 14 % lower); "
-                   "the model's comparator input must move to 48.5 fF")
 def test_input_capacitance_within_the_model():
     point = sizes()["operating_point"]
     assert point["input_ff"] <= point["model_input_ff"]

@@ -52,7 +52,7 @@ The cross-coupled pairs use a new primitive, CrossPair (ancil/primitives/cross_p
 | comparator_memory | at most 10.82 mV | 0.233 Vq, the memory that costs 1 dB of SNDR in the model |
 | comparator_offset | within +/-23.30 mV, mean +/- 3 sigma of 40 samples at tt | 0.502 Vq, the offset that costs 1 dB of SNDR in the model |
 
-The model's limits are in adder units (Vq). The rows convert them with the adder's full scale at the lowest full scale (0.54 V) and with this comparator's 48.5 fF on the adder node (39.9 fF of gates and 8.5 fF of wiring, against 8.4 to 8.5 fF on INP and INN in the merged netlist), which gives Vq = 0.08596 of full scale (46.42 mV) against the model's 0.1006. The same conversion puts the comparator noise limit at 15.88 mV rms.
+The model's limits are in adder units (Vq). The rows convert them with the adder's full scale at the lowest full scale (0.54 V) and with this comparator's 48.5 fF on the adder node (39.9 fF of gates and 8.5 fF of wiring, against 8.4 to 8.5 fF on INP and INN in the merged netlist), which gives Vq = 0.08596 of full scale (46.42 mV). The model now carries the same 48.5 fF (it assumed 10 fF and 0.1006 before the comparator was drawn). The same conversion puts the comparator noise limit at 15.88 mV rms.
 
 ### The model's limits
 
@@ -190,12 +190,11 @@ The estimate reads low by a fifth. It keeps square-law phase boundaries and leav
 ## Misses
 
 - **Systematic offset**: -0.36 to -0.62 mV on the nominal cell over the corners and a mean of -0.62 mV over the 40 samples (Results), from the Metal4 links that the router places itself (Layout). It depends on where the router puts the CK link, so any change of the tier order or of the routing must be followed by the offset run.
-- **Input capacitance**: 48.5 fF at each input against the model's 10 fF (a strict xfail in tests/test_comparator.py, test_input_capacitance_within_the_model).
 - **CrossPair** is drawn and checked only inside the comparator. It has no instance of its own in the primitives sign-off.
 
 ## Feedback to the model
 
-- The comparator input on each adder node is 48.5 fF (39.9 fF of gates and 8.5 fF of wiring), not 10 fF. The input pair is twice as wide as before to meet the decision time at slow_cold. The adder's full scale becomes Vq = 0.08596 of full scale instead of 0.1006. The comparator rows already use the lower value, which tightens the offset and memory limits by 14 %. The adder's kT/C noise stays far below the budget (-142 dBFS in the model).
+- The comparator input on each adder node is 48.5 fF (39.9 fF of gates and 8.5 fF of wiring), not the 10 fF that the model first assumed. The input pair is twice as wide as before to meet the decision time at slow_cold. model/design.py now carries 48.5 fF, so sizes/modulator2.toml gives Vq = 0.08596 of full scale instead of 0.1006, and tests/test_comparator.py::test_input_capacitance_within_the_model passes. The lower Vq tightens the offset and memory limits by 14 %. The adder's kT/C noise moves from -142.4 to -141.7 dBFS in the model, far below the budget.
 - The comparator draws 4.1 to 6.5 uA at 32 MHz against its 20 uA share, so the two comparators return about 27 uA to the block's budget.
 - The decision takes at most 1.81 ns (slow_cold) against the plan's 2 ns.
 - The model's comparator noise limit is 0.342 Vq, 15.9 mV rms with this comparator's Vq at 0.54 V, for the noise budget.

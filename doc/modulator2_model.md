@@ -92,9 +92,9 @@ The state peaks were taken with the wanted tone at -15.5 dBFS (bin 3N/8 + 3) and
 |---|---|---|---|---|---|
 | x1 | 3.23 | 17/4 | 0.760 | 0.456 | 0.410 |
 | x2 | 7.73 | 17/2 | 0.909 | 0.545 | 0.491 |
-| adder y | 7.20 | - | 7.201 | 0.435 | 0.391 |
+| adder y | 7.20 | - | 7.201 | 0.371 | 0.334 |
 
-The adder row is in units of y. Its volts use the adder's full scale Vq = 0.1006 times full scale, set by the 17:2 branches and 10 fF of comparator input. The x2 peak leaves 2 % to the 0.5 V requirement at 1.08 V. The next larger integer scale (34/3) would need a coupling of 12.75 units. The OTA issue must hold the 0.5 V swing at slow_hot and slow_cold.
+The adder row is in units of y. Its volts use the adder's full scale Vq = 0.0860 times full scale, set by the 17:2 branches and the comparator's measured input of 48.5 fF (10 fF before the comparator was drawn, when Vq was 0.1006). The x2 peak leaves 2 % to the 0.5 V requirement at 1.08 V. The next larger integer scale (34/3) would need a coupling of 12.75 units. The OTA issue must hold the 0.5 V swing at slow_hot and slow_cold.
 
 ## Rejection against branch errors, delay and R C
 
@@ -170,7 +170,7 @@ x1 unit needed 16.62 fF, drawn 3.28 um (16.66 fF). Total -63.0 dBFS.
 | rot2_I | x2 | 193.2 | 320 | -103.7 |
 | c12_I | x2 | 193.2 | 320 | -103.7 |
 | bf2_I .. a2x_I (each) | x2 | 45.5 | 155 | -110.0 |
-| adder | adder | 226.0 | 2079 | -142.4 |
+| adder | adder | 264.5 | 2250 | -141.7 |
 
 | OTA noise / switch kT/C | in-band thermal noise (dBFS) |
 |---|---|
@@ -239,5 +239,5 @@ irr_db is exact with the right NTF and Vq, and it tolerates 3 % of NTF error. A 
 ## Open points and listed misses
 
 - The test of a coherent tone in known white noise against the 0.5 dB bound fails for two of its seeded records (1.9 dB low at 1024 points and 1.65 dB low at 8192). A single record of the 200 kHz band scatters by 0.6 and 0.2 of its mean. The two cases stay in tests/test_spectrum.py as expected failures. The bias is tested on averages over many records instead, and the floor estimate alone on three records at 8192 points, where it holds 0.5 dB.
-- The OTA noise factor of 1.0 and the comparator input of 10 fF are assumptions of the budget, and the OTA and comparator issues must meet them. The extracted integrator OTAs measured 1.5 (x1) and 1.1 (x2) in the signoff run of commit 4e29f00, which puts the in-band noise at -62.1 dBFS at slow_hot instead of -63 dBFS (doc/ota.md, Feedback to the model). The units were not enlarged, because the OTA current to drive them is not in the budget.
+- The OTA noise factor of 1.0 is an assumption of the budget. The comparator input was assumed at 10 fF and is now the drawn comparator's 48.5 fF of gates and wiring (sizes/comparator.toml), which lowers Vq and moves the adder's own noise from -142.4 to -141.7 dBFS. The extracted integrator OTAs measured 1.5 (x1) and 1.1 (x2) in the signoff run of commit 4e29f00, which puts the in-band noise at -62.1 dBFS at slow_hot instead of -63 dBFS (doc/ota.md, Feedback to the model). The units were not enlarged, because the OTA current to drive them is not in the budget.
 - The x2 peak is 0.491 V at 1.08 V, 2 % under the 0.5 V requirement.
