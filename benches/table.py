@@ -1,6 +1,8 @@
 """Whitespace tables written by the bench decks, read by their post scripts."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -33,3 +35,33 @@ def read(path, error, check_header):
             raise error(f"{path}: line {number}: expected {len(header)} finite numbers")
         rows.append(row)
     return header, np.array(rows).reshape(len(rows), len(header))
+
+
+def main(argv, usage, figures, error, modes=None, digits=6):
+    """Command line of a post script, [MODE] [FOLDER] with FOLDER from $SIGNOFF_DIR when left out.
+
+    figures(folder), or figures(folder, mode) where modes are given, returns the figures by name.
+    error is the script's record error; on it no figure is printed and the exit status is 1.
+    """
+    if modes:
+        if not argv or argv[0] not in modes or len(argv) > 2:
+            print(f"usage: {usage}", file=sys.stderr)
+            return 2
+        mode, rest = argv[0], argv[1:]
+    else:
+        if len(argv) > 1:
+            print(f"usage: {usage}", file=sys.stderr)
+            return 2
+        mode, rest = None, argv
+    folder = rest[0] if rest else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        values = figures(folder) if mode is None else figures(folder, mode)
+    except error as failure:
+        print(f"post: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.{digits}g}")
+    return 0

@@ -5,7 +5,6 @@
 FOLDER defaults to $SIGNOFF_DIR. The record holds every output of clockgen, CLK, PD and the supply.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -195,21 +194,7 @@ def figures(record):
 
 
 def main(argv):
-    if len(argv) > 1:
-        print("usage: python3 benches/clock/post.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post: no folder and no SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        result = figures(read(folder))
-    except RecordError as error:
-        print(f"post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return table.main(argv, "python3 benches/clock/post.py [FOLDER]", lambda folder: figures(read(folder)), RecordError)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,6 @@ FOLDER defaults to $SIGNOFF_DIR. The record holds CK, Q, QB, VDD and the charge 
 a uniform time grid.
 """
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -18,6 +16,11 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from cells.comparator.benches import DECISION_SIGNS, FIRST, PERIOD, RECORD, TIMED  # noqa: E402
+
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+
+import table  # noqa: E402
 
 COLUMNS = ("time", "v(ck)", "v(q)", "v(qb)", "v(vdd)", "supply_charge")
 SETTLED_NS = 1.0            # Q and QB are read this long before CK falls
@@ -31,26 +34,12 @@ class RecordError(ValueError):
 
 def read(folder):
     path = Path(folder) / RECORD
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    header = lines[0].split()
-    if [name.lower() for name in header] != list(COLUMNS):
-        raise RecordError(f"{path}: line 1: header {lines[0].strip()!r} is not {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise RecordError(f"{path}: line {number}: not a number in {line.strip()!r}") from None
-        if len(row) != len(COLUMNS) or not all(math.isfinite(value) for value in row):
-            raise RecordError(f"{path}: line {number}: expected {len(COLUMNS)} finite numbers")
-        rows.append(row)
-    data = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
+
+    def check(header, line):
+        if [name.lower() for name in header] != list(COLUMNS):
+            raise RecordError(f"{path}: line 1: header {line!r} is not {' '.join(COLUMNS)}")
+
+    _, data = table.read(path, RecordError, check)
     record = {name: data[:, index] for index, name in enumerate(COLUMNS)}
     time = record["time"]
     if time.size < 2 or np.any(np.diff(time) <= 0):
@@ -135,21 +124,8 @@ def figures(record):
 
 
 def main(argv):
-    if len(argv) > 1:
-        print("usage: python3 benches/comparator/post.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(read(folder))
-    except RecordError as error:
-        print(f"post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return table.main(argv, "python3 benches/comparator/post.py [FOLDER]", lambda folder: figures(read(folder)),
+                      RecordError, digits=5)
 
 
 if __name__ == "__main__":

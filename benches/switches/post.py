@@ -7,7 +7,6 @@ into its virtual ground at 1 V per pC, read once per clock at the cycle boundary
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -121,22 +120,12 @@ def delay(charge):
 
 
 def main(argv):
-    if not argv or argv[0] not in ("im3", "delay") or len(argv) > 2:
-        print("usage: python3 benches/switches/post.py im3|delay [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
+    def compute(folder, mode):
         charge = read(folder)
-        figures = im3(charge) if argv[0] == "im3" else delay(charge)
-    except RecordError as error:
-        print(f"post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+        return im3(charge) if mode == "im3" else delay(charge)
+
+    return table.main(argv, "python3 benches/switches/post.py im3|delay [FOLDER]", compute, RecordError,
+                      modes=("im3", "delay"), digits=4)
 
 
 if __name__ == "__main__":

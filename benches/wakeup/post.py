@@ -5,7 +5,6 @@
 FOLDER defaults to $SIGNOFF_DIR. Every level is judged at half of the recorded VDD.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -146,21 +145,8 @@ def figures(record, mode):
 
 
 def main(argv):
-    if not argv or argv[0] not in MODES or len(argv) > 2:
-        print("usage: python3 benches/wakeup/post.py release|rearm [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        result = figures(read(folder), argv[0])
-    except RecordError as error:
-        print(f"post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return table.main(argv, "python3 benches/wakeup/post.py release|rearm [FOLDER]",
+                      lambda folder, mode: figures(read(folder), mode), RecordError, modes=MODES)
 
 
 if __name__ == "__main__":

@@ -91,7 +91,7 @@ cells/clock/layout.py places the gates in seven tiers, which ancil/route.py rout
 | Check | Result | Run |
 |---|---|---|
 | DRC, LVS, extraction, LEF | pass | `signoff run build/scratch_clock.toml -j 2 --out build/clock/signoff` |
-| substrate ring | pass, 96, 96, 127 and 127 contacts (bottom, top, left, right) | `python3 scripts/ring_check.py` on a ring list with the clockgen entry (/work/runs/clock/rings.toml) |
+| substrate ring | pass, 96, 96, 127 and 127 contacts (bottom, top, left, right) | `python3 scripts/ring_check.py` on a scratch ring list with the clockgen entry, the same entry as cells/rings.toml now holds |
 | merged netlist | 278 MOS instances into 118, 217.5 fF of wiring kept | `python3 scripts/merge_fingers.py --config build/scratch_clock.toml` on `signoff extract` |
 
 ## Bench
