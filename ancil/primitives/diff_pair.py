@@ -375,7 +375,50 @@ def dummy_lines(kind, finger, l, dummies):
 
 
 @dataclass(frozen=True, kw_only=True)
-class DiffPair(Primitive):
+class AbbaPair(Primitive):
+    """Devices A and B of one kind in ABBA order between end dummies.
+
+    A subclass declares kind, w, l, fingers and dummies, and gives nets(), the drain, source and
+    gate net of each device, and row().
+    """
+
+    def check(self):
+        super().check()
+        if self.kind not in KINDS:
+            self.fail("kind", f"must be one of {', '.join(KINDS)}, got {self.kind!r}")
+        self.positive("w", "l")
+        self.count("fingers", minimum=2)
+        self.count("dummies")
+        if self.fingers % 2:
+            self.fail("fingers", f"must be even for the ABBA order, got {self.fingers}")
+        self.on_grid("w", "l")
+        self.at_least("l", RULES["Gat.a"], "Gat.a")
+        self.finger("w", self.w / self.fingers)
+
+    def order(self):
+        return ("A", "B", "B", "A") * (self.fingers // 2)
+
+    def islands(self):
+        nets = self.nets()
+        return split_row(self.order(), {d: n[0] for d, n in nets.items()},
+                         {d: n[1] for d, n in nets.items()}, {d: n[2] for d, n in nets.items()})
+
+    # SCHEMATIC
+    def spice(self):
+        bulk = SUPPLY[self.kind]
+        body = [device_line(f"XM{device}", drain, gate, source, bulk, self.kind, self.w, self.l, self.fingers)
+                for device, (drain, source, gate) in self.nets().items()]
+        body += dummy_lines(self.kind, tech.snap(self.w / self.fingers), self.l, self.dummies)
+        return subckt(self.name, self.ports, body)
+
+    # LAYOUT
+    def draw(self, layout):
+        cell = layout.create_cell(self.name)
+        return self.row().draw(cell)
+
+
+@dataclass(frozen=True, kw_only=True)
+class DiffPair(AbbaPair):
     kind: str                # "nmos" or "pmos"
     w: float                 # total width of each device, um
     l: float                 # channel length, um
@@ -385,18 +428,8 @@ class DiffPair(Primitive):
 
     def check(self):
         super().check()
-        if self.kind not in KINDS:
-            self.fail("kind", f"must be one of {', '.join(KINDS)}, got {self.kind!r}")
         if self.common not in ("source", "gate"):
             self.fail("common", f"must be 'source' or 'gate', got {self.common!r}")
-        self.positive("w", "l")
-        self.count("fingers", minimum=2)
-        self.count("dummies")
-        if self.fingers % 2:
-            self.fail("fingers", f"must be even for the ABBA order, got {self.fingers}")
-        self.on_grid("w", "l")
-        self.at_least("l", RULES["Gat.a"], "Gat.a")
-        self.finger("w", self.w / self.fingers)
 
     @property
     def ports(self):
@@ -411,30 +444,13 @@ class DiffPair(Primitive):
             return {"A": ("DA", "S", "GA"), "B": ("DB", "S", "GB")}
         return {"A": ("DA", "SA", "G"), "B": ("DB", "SB", "G")}
 
-    def order(self):
-        return ("A", "B", "B", "A") * (self.fingers // 2)
-
-    # SCHEMATIC
-    def spice(self):
-        bulk = SUPPLY[self.kind]
-        body = [device_line(f"XM{device}", drain, gate, source, bulk, self.kind, self.w, self.l, self.fingers)
-                for device, (drain, source, gate) in self.nets().items()]
-        body += dummy_lines(self.kind, tech.snap(self.w / self.fingers), self.l, self.dummies)
-        return subckt(self.name, self.ports, body)
-
     # LAYOUT
     def row(self):
         # In gate mode neither diffusion can be shared between A and B, so the ABBA row is cut into
         # islands at every A/B boundary: A | BB | AA | ... | BB | A, each pair sharing its drain.
-        nets = self.nets()
-        islands = split_row(self.order(), {d: n[0] for d, n in nets.items()},
-                            {d: n[1] for d, n in nets.items()}, {d: n[2] for d, n in nets.items()})
+        islands = self.islands()
         if self.common == "source":
             straps, bars = {"GA": "bottom", "GB": "top"}, ("DA", "S", "DB")
         else:
             straps, bars = {"G": "bottom"}, ("SA", "DA", "DB", "SB")
         return MosRow(self.kind, self.l, tech.snap(self.w / self.fingers), islands, self.dummies, straps, bars)
-
-    def draw(self, layout):
-        cell = layout.create_cell(self.name)
-        return self.row().draw(cell)
