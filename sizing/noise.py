@@ -64,22 +64,16 @@ class Corner:
 
 def corners(path=LIMITS):
     """Locked corners of the modulator by name, with the kit's capacitor corner."""
-    limits = load(path)
-    kit = limits.get("kit")
-    if not isinstance(kit, str) or not kit:
-        raise NoiseError(f"{path}: no kit name")
+    try:
+        locked = gmid.corners(path)
+    except ValueError as error:
+        raise NoiseError(str(error)) from None
+    caps = {str(entry.get("name")): entry.get("cap") for entry in load(path).get("corner", [])}
     table = {}
-    for entry in limits.get("corner", []):
-        try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
-                            float(entry["temp"]), str(entry["cap"]), kit)
-        except (KeyError, TypeError, ValueError) as error:
-            raise NoiseError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
-        if corner.process not in gmid.LIBRARIES:
-            raise NoiseError(f"{path}: corner {corner.name} has unknown process {corner.process!r}")
-        table[corner.name] = corner
-    if not table:
-        raise NoiseError(f"{path}: no [[corner]] entries")
+    for name, corner in locked.items():
+        if not isinstance(caps.get(name), str) or not caps[name]:
+            raise NoiseError(f"{path}: corner {name} lacks its capacitor corner (cap)")
+        table[name] = Corner(name, corner.process, corner.vdd, corner.temp, caps[name], corner.kit)
     return table
 
 

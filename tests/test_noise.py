@@ -301,3 +301,15 @@ def test_held_sigmas_within_tolerance(table, corners, net, tmp_path):
 def test_held_report_just_past(sample, correlation, missed):
     _, misses = noise.held_report({"sigma_x_p_uv": (sample * 300.0, 300.0)}, {"correlation_max": correlation}, 100)
     assert misses == missed
+
+
+@pytest.mark.parametrize("old, new, message", [('cap = "wcs"', 'capx = "wcs"', "capacitor corner"),
+                                               ('process = "ss"', 'process = "nokit_ss"', "unknown process"),
+                                               ("vdd = 1.08", 'vdd = "high"', "garbles")])
+def test_corners_refuse_a_garbled_limits_file(tmp_path, old, new, message):
+    text = (noise.ROOT / "signoff" / "modulator2.limits.toml").read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.corners(path)
