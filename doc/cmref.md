@@ -74,13 +74,13 @@ tests/test_cmref_hand.py runs the schematic at tt and compares it with hand valu
 | VCM shift for -30 mV at the REF input | -44.90 mV | -45 mV | 0.998 | 0.97 to 1.01 |
 | DC output resistance (1 uA and -2 uA into VCM) | 412 Ohm | 374 Ohm | 1.10 | 0.67 to 1.5 |
 | impedance at 100 MHz | 336 Ohm | 241 Ohm | 1.40 | 1.0 to 1.6 |
-| phase margin with the 10.06 pF load | 52.7 deg | | | at least 45 |
+| phase margin with the 10.06 pF load, FB gate capacitance off the tap | 52.7 deg | | | at least 45 |
 | loop unity gain with the 10.06 pF load | 3.29 MHz | | | 1 to 10 MHz |
 
 - The hand value of the output resistance is 1 / (g_out (1 + T)), with T = beta gm1 gm5 / ((gds2 + gds4) g_out) = 335 from the operating point, and g_out the output devices' gds plus the feedback divider (three units to VDD) seen from VCM.
 - The hand value of the impedance at 100 MHz is 1 / (2 pi f C), with C the gate oxide of the decoupling devices (toxo of the kit, 6.17 pF) plus the Miller capacitor (0.45 pF). Depletion under the gate and the incomplete inversion at VDD/2 leave the real gate capacitance about 30 % under the oxide value.
 
-The loop gain is measured with the loop broken at the FB input. In the sizing runs (schematic, all five corners) the phase margin was 47.7 to 56.8 deg with the 10 pF load and 4.5 pF of decoupling, 42.7 to 49.9 deg with 20 pF, and 40.8 deg (slow_cold) to 69.2 deg with the decoupling alone. Those runs were made with scratch decks; the test repeats only the tt case with the 10.06 pF load.
+The loop gain is measured on the schematic with the loop broken at the FB input, where XM1's gate moves from FB onto the injection node. The divider tap FB then carries none of the input pair's gate capacitance, which it does carry in the closed loop. Every margin below and in the table above was measured without that load. In the sizing runs (schematic, all five corners) the phase margin was 47.7 to 56.8 deg with the 10 pF load and 4.5 pF of decoupling, 42.7 to 49.9 deg with 20 pF, and 40.8 deg (slow_cold) to 69.2 deg with the decoupling alone. Those runs were made with scratch decks; the test repeats only the tt case with the 10.06 pF load.
 
 ## Layout
 
@@ -91,4 +91,4 @@ One tier holds the eight resistors (the reference divider U1 to U3 and the feedb
 - **Area.** 8519 um2 is more than one OTA (7471 um2). The resistor tier takes about 3000 um2 and the CapArray about 2200 um2, most of the latter dummy ring and channels. The plan has no area line for the bias cell and this reference.
 - **Mismatch.** Three sigma on Magic's netlist is about 9 mV against the 10 mV band, and the merged netlist's samples reach 8.6 mV. A larger pair and mirror cost phase margin through the mirror pole.
 - **Load model.** The bottom-plate switches' charge injection and the skew between the two sides of a branch are not in the ripple bench. The adder branches are not in the load.
-- **Phase margin at light load.** With the switched load disconnected (P1) the margin is 40.8 deg at slow_cold. The ripple row includes that phase.
+- **Phase margin at light load.** With the switched load disconnected (P1) and the FB gate's capacitance kept on the divider tap, the extracted cell's margin at slow_cold is well below 40.8 deg, and no row covers it. The ripple row includes that phase.

@@ -165,15 +165,15 @@ Beyond the examples, 32 gates of random fields (l from 0.13 um to 1 um, 1 to 4 f
 
 ### Timing at tt
 
-`scripts/logic_timing.py` measures the delay of each example gate driving four copies of itself (FO4, input A, B at its non-controlling level, mean of the rising and falling output, 50 % to 50 %). It measures the Dff's clock-to-Q with CK shaped by two example inverters and Q and QB each loaded by an example inverter. The figures below come from `signoff extract signoff/primitives.toml dff` (the extracted netlists of the other three gates kept from the earlier run, whose figures this run reproduced) followed by `python3 scripts/logic_timing.py --out build/dfffix_timing` on the tree of the sign-off above, and from `--views schematic` on the netlists without layout.
+`scripts/logic_timing.py` measures the delay of each example gate driving four copies of itself (input A, B at its non-controlling level, mean of the rising and falling output, 50 % to 50 %). The input is driven by one gate of its own kind that has no other load, from a 50 ps source edge, so these are delays with four loads under that drive and not FO4 delays in the usual sense, where the driving stage carries four loads as well. The script measures the Dff's clock-to-Q with CK shaped by two example inverters and Q and QB each loaded by an example inverter. The figures below come from `signoff extract signoff/primitives.toml dff` (the extracted netlists of the other three gates kept from the earlier run, whose figures this run reproduced) followed by `python3 scripts/logic_timing.py --out build/dfffix_timing` on the tree of the sign-off above, and from `--views schematic` on the netlists without layout.
 
 The estimate adds 0.69 R C over the stages of each path. R is 0.75 VDD over the saturation current of the driving device (two in series on the stacked side), from a 1 um device at the gates' length. C is the gate capacitance of the load (the mean of C_gg off and on of 1 um devices), the driver's own drains taken equal to their gate capacitance, and the extracted wiring of the node. The clock-to-Q path counts six stages: CKB, CKI, the slave transmission gate into S1, S2, QB and Q.
 
 | Figure | Extracted (ps) | Schematic (ps) | Estimate, extracted (ps) | Extracted over estimate |
 |---|---|---|---|---|
-| inverter FO4 | 46.3 | 42.1 | 40.7 | 1.14 |
-| nand2 FO4 | 69.6 | 64.6 | 64.5 | 1.08 |
-| nor2 FO4 | 85.1 | 81.9 | 72.5 | 1.17 |
+| inverter, four loads | 46.3 | 42.1 | 40.7 | 1.14 |
+| nand2, four loads | 69.6 | 64.6 | 64.5 | 1.08 |
+| nor2, four loads | 85.1 | 81.9 | 72.5 | 1.17 |
 | dff clock to Q, Q rising | 511.5 | 276.8 | 298.9 | 1.71 |
 | dff clock to Q, Q falling | 412.8 | 229.6 | 270.2 | 1.53 |
 
